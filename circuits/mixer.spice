@@ -1,0 +1,98 @@
+* ============================================================================
+* mixer.spice  Gilbert mixer with band-switched LC load
+* ============================================================================
+
+.subckt mixer VCC VSS BT EN ENB MDB MDBB LUP LUPB LOP LON GMP GMN OUTP OUTN
+
+* ----------------------------------------------------------------------------
+* Tail bias switches
+* ----------------------------------------------------------------------------
+* Side A carries the same pass and clamp devices as side B, gated by EN and
+* ENB, so that both tails see the same drop from BT.
+xpassa  biasa  EN    BT    VSS  sg13_hv_nmos w=2u l=0.45u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xpassb  biasb  MDB   BT    VSS  sg13_hv_nmos w=2u l=0.45u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xclampa biasa  ENB   VSS   VSS  sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xclampb biasb  MDBB  VSS   VSS  sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+
+* ----------------------------------------------------------------------------
+* Tails, 3 units each
+* ----------------------------------------------------------------------------
+xtaila  emita  biasa  degena  VSS  npn13G2 Nx=1 m=3
+xdegena degena VSS    VSS     rppd w=1u l=1u m=3
+xtailb  emitb  biasb  degenb  VSS  npn13G2 Nx=1 m=3
+xdegenb degenb VSS    VSS     rppd w=1u l=1u m=3
+
+* ----------------------------------------------------------------------------
+* Transconductor pair
+* ----------------------------------------------------------------------------
+* 1.5 mA each, fT 330 GHz (npn13G2 table, tt 27 C, 1.5 mA)
+xgma    cola   basea  emita   VSS  npn13G2 Nx=1
+xgmb    colb   baseb  emitb   VSS  npn13G2 Nx=1
+
+* degeneration, 28 + 30 + 28 ohm
+* The pair is driven into compression at 300 mVpp on purpose, so that the
+* mixer output moves little with the 4.8 GHz drive level. MDB low opens the
+* middle switch along with tail B, so that no tail A current leaks through
+* side B and the whole 1.5 mA is switched in the lower band.
+xdega   emita  splita VSS     rppd w=8u l=0.6u
+xsplit  splita MDB    splitb  VSS  sg13_hv_nmos w=80u l=0.45u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u
+xdegb   splitb emitb  VSS     rppd w=8u l=0.6u
+
+* ----------------------------------------------------------------------------
+* Input coupling and base bias
+* ----------------------------------------------------------------------------
+* 123 fF with 4.9 kohm, corner near 260 MHz
+xcoupa  GMP    basea  cap_cmim w=9u l=9u
+xcoupb  GMN    baseb  cap_cmim w=9u l=9u
+xfeeda  ref    basea  VSS     rppd w=0.5u l=9.4u
+xfeedb  ref    baseb  VSS     rppd w=0.5u l=9.4u
+
+* divider at 0.73 of VCC, 45 uA
+* The base level follows VCC rather than VSS, because the quad emitters do.
+* That keeps the pair's Vce under 1.3 V and its collector junction off at
+* every corner, with base currents included.
+xrefon  reftop ENB   VCC   VCC  sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xreftop reftop ref    VSS     rppd w=0.5u l=38.4u
+xrefbot ref    VSS    VSS     rppd w=0.5u l=104.6u
+
+* ----------------------------------------------------------------------------
+* Switching quad
+* ----------------------------------------------------------------------------
+* four instances, 0.75 mA mean, fT 280 GHz (npn13G2 table, tt 27 C, 0.75 mA)
+xquad1  OUTP   LOP    cola    VSS  npn13G2 Nx=1
+xquad2  OUTN   LON    cola    VSS  npn13G2 Nx=1
+xquad3  OUTN   LOP    colb    VSS  npn13G2 Nx=1
+xquad4  OUTP   LON    colb    VSS  npn13G2 Nx=1
+
+* ----------------------------------------------------------------------------
+* LC load
+* ----------------------------------------------------------------------------
+* Q 10 at 9.6 GHz, 15 at 14.4 GHz
+xindp   VCC    OUTP   inductor_q l=0.5n q=10 f0=9.6g
+xindn   VCC    OUTN   inductor_q l=0.5n q=10 f0=9.6g
+
+* 184 fF, tunes 14.4 GHz together with the lo2_buffer input
+xtankp  OUTP   VCC    cap_cmim w=11.03u l=11.03u
+xtankn  OUTN   VCC    cap_cmim w=11.03u l=11.03u
+
+* 1.5 kohm, the lo2_buffer input brings the loaded Q to 5
+xlossp  OUTP   VCC    VSS     rppd w=1u l=5.5u
+xlossn  OUTN   VCC    VSS     rppd w=1u l=5.5u
+
+* ----------------------------------------------------------------------------
+* Band capacitor
+* ----------------------------------------------------------------------------
+* 332 fF each side in series through one switch, tunes 9.6 GHz
+* The switch is kept at 36 um because its off capacitance is the largest
+* device capacitance on the node in the upper band (12 fF per side). Its
+* 39 ohm on resistance sets the lower-band Q near 2.5, which the larger
+* single-balanced current makes up.
+xbandp  OUTP   bandp  cap_cmim w=14.82u l=14.82u
+xbandn  OUTN   bandn  cap_cmim w=14.82u l=14.82u
+xband   bandp  LUPB   bandn   VSS  sg13_hv_nmos w=36u l=0.45u ng=6 as=8.64p ad=6.84p ps=50.88u pd=38.28u
+
+* switch channel to LUP, 7.8 kohm, 2.7 ns
+xholdp  bandp  LUP    VSS     rppd w=0.5u l=15u
+xholdn  bandn  LUP    VSS     rppd w=0.5u l=15u
+
+.ends mixer
