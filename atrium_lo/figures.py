@@ -1,0 +1,179 @@
+# ============================================================================
+# figures.py  bench figures from ngspice raw files
+# ============================================================================
+"""Turns the raw files of the transient benches into the figures they print.
+
+Each function takes a raw plot and returns an ordered dict of figures. The
+benches call them through `python3 -m atrium_lo.figures BENCH` as their post
+script, which reads $SIGNOFF_DIR and prints `name = value` lines.
+"""
+
+import os
+import sys
+from collections import OrderedDict
+from pathlib import Path
+
+import numpy as np
+
+from atrium_lo import measure, raw
+
+RELEASE = 5e-9
+F_VCO_NOMINAL = 38.4e9
+RATIO_TOLERANCE = 0.005
+
+
+def differential(plot, positive, negative):
+    return plot["time"].real, plot[f"v({positive})"].real - plot[f"v({negative})"].real
+
+
+# ----------------------------------------------------------------------------
+# Ratios and quadrature
+# ----------------------------------------------------------------------------
+def check_outputs(plot, band, start, stop):
+    """Frequencies of every output pair, whether each runs at its ratio, and I/Q order."""
+    found = OrderedDict()
+    t, vco = differential(plot, "vcop", "vcon")
+    f_vco = measure.frequency(t, vco, start, stop)
+    found["f_vco_ghz"] = f_vco / 1e9
+    expected = {"lo1": f_vco / 2, "lo2": f_vco * (3 / 8 if band else 1 / 4)}
+    good = True
+    for name in ("lo1", "lo2"):
+        t, i = differential(plot, f"{name}_ip", f"{name}_in")
+        _, q = differential(plot, f"{name}_qp", f"{name}_qn")
+        for side, signal in (("i", i), ("q", q)):
+            frequency = measure.frequency(t, signal, start, stop)
+            found[f"f_{name}_{side}_ghz"] = frequency / 1e9
+            good &= abs(frequency / expected[name] - 1) < RATIO_TOLERANCE
+        periods = int((stop - start) * expected[name]) - 1
+        phase = measure.iq_phase(t, i, q, expected[name], periods, stop)
+        found[f"{name}_iq_phase_deg"] = phase
+        good &= 45 < phase < 135
+    return found, good
+
+
+# ----------------------------------------------------------------------------
+# Wake-up bench
+# ----------------------------------------------------------------------------
+def wakeup(plot, band, lv_pairs=()):
+    figures = OrderedDict()
+    final_start, final_stop = RELEASE + 80e-9, RELEASE + 90e-9
+
+    # LO2 valid time, worse of I and Q
+    times = []
+    for side in ("i", "q"):
+        t, v = differential(plot, f"lo2_{side}p", f"lo2_{side}n")
+        valid, _, _ = measure.valid_time(t, v, RELEASE)
+        figures[f"t_valid_{side}_ns"] = valid * 1e9
+        times.append(valid)
+    figures["t_valid_ns"] = max(times) * 1e9
+
+    # Power from both rails
+    t = plot["time"].real
+    keep = (t >= final_start) & (t <= final_stop)
+    vcc = plot["v(vcc)"].real[keep].mean()
+    vddl = plot["v(vddl)"].real[keep].mean()
+    icc = -np.trapz(plot["i(vcc_source)"].real[keep], t[keep]) / (t[keep][-1] - t[keep][0])
+    iddl = -np.trapz(plot["i(vddl_source)"].real[keep], t[keep]) / (t[keep][-1] - t[keep][0])
+    figures["icc_ma"] = icc * 1e3
+    figures["iddl_ma"] = iddl * 1e3
+    figures["power_mw"] = (icc * vcc + iddl * vddl) * 1e3
+
+    # Swings, ratios and order
+    swings = OrderedDict()
+    for name in ("lo1_i", "lo1_q", "lo2_i", "lo2_q"):
+        t, v = differential(plot, f"{name}p", f"{name}n")
+        _, cycle = measure.cycle_swings(t, v, final_start, final_stop)
+        swings[name] = cycle.mean()
+        figures[f"swing_{name}_mvpp"] = cycle.mean() * 1e3
+    checks, good = check_outputs(plot, band, final_start, final_stop)
+    figures.update(checks)
+    figures["outputs_ok"] = int(good)
+    figures["lo_swing_min_mvpp"] = min(swings.values()) * 1e3 if good else 0.0
+
+    # Largest voltage across an lv device
+    if lv_pairs:
+        stress = 0.0
+        for first, second in lv_pairs:
+            a = plot[f"v({first})"].real if first != "0" else 0.0
+            b = plot[f"v({second})"].real if second != "0" else 0.0
+            stress = max(stress, float(np.max(np.abs(a - b))))
+        figures["lv_stress_v"] = stress
+    return figures
+
+
+# ----------------------------------------------------------------------------
+# Spectrum bench
+# ----------------------------------------------------------------------------
+F_SOURCE = 38.4e9
+FFT_PERIODS = 10
+
+
+def spectrum(plot, band):
+    figures = OrderedDict()
+    stop = plot["time"].real[-1]
+    base = F_SOURCE / 8
+    wanted = F_SOURCE * (3 / 8 if band else 1 / 4)
+
+    # LO2 image at the pins and at the mixer output, worse of I and Q
+    if band:
+        pins, mixer = [], []
+        for side in ("i", "q"):
+            t, v = differential(plot, f"lo2_{side}p", f"lo2_{side}n")
+            pins.append(measure.spur_dbc(t, v, base, wanted, base, FFT_PERIODS, stop))
+            t, v = differential(plot, f"xchain.m{side}p", f"xchain.m{side}n")
+            mixer.append(measure.spur_dbc(t, v, base, wanted, base, FFT_PERIODS, stop))
+        figures["image_mixer_dbc"] = measure.worst(mixer)[0]
+        figures["image_dbc"] = measure.worst(pins)[0]
+
+        # third harmonic of the 4.8 GHz drive
+        t, v = differential(plot, "xchain.d3p", "xchain.d3n")
+        first, third = np.abs(measure.tones(t, v, base, FFT_PERIODS, stop, [base, 3 * base]))
+        figures["div3_h3"] = third / first
+
+    # quadrature and swing at the pins
+    t, i = differential(plot, "lo2_ip", "lo2_in")
+    _, q = differential(plot, "lo2_qp", "lo2_qn")
+    periods = FFT_PERIODS * int(round(wanted / base))
+    phase = measure.iq_phase(t, i, q, wanted, periods, stop)
+    figures["iq_phase_deg"] = phase
+    figures["quad_error_deg"] = phase - 90.0
+    figures["swing_lo2_mvpp"] = min(measure.swing(t, i, stop - FFT_PERIODS / base, stop),
+                                    measure.swing(t, q, stop - FFT_PERIODS / base, stop)) * 1e3
+    for name in ("lo2_i", "lo2_q"):
+        t, v = differential(plot, f"{name}p", f"{name}n")
+        figures[f"f_{name}_ghz"] = measure.frequency(t, v, stop - FFT_PERIODS / base, stop) / 1e9
+    return figures
+
+
+# ----------------------------------------------------------------------------
+# Command line, as a bench's post script
+# ----------------------------------------------------------------------------
+def read_pairs(path):
+    pairs = []
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if words and not line.startswith("*"):
+            if len(words) != 2:
+                raise ValueError(f"{path}: a probe line holds two nodes, not '{line}'")
+            pairs.append(tuple(words))
+    return pairs
+
+
+def main(argv):
+    bench = argv[1]
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    band = int(float(os.environ.get("SIGNOFF_BAND", argv[2] if len(argv) > 2 else 1)))
+    plot = raw.read(folder / f"{bench}.raw")
+    if bench == "wakeup":
+        pairs = read_pairs(Path(__file__).resolve().parent.parent / "benches/lv_probes.txt")
+        figures = wakeup(plot, band, pairs)
+    elif bench == "spectrum":
+        figures = spectrum(plot, band)
+    else:
+        raise SystemExit(f"no figures for bench {bench}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -1,0 +1,108 @@
+=========================================
+ATRIUM-LO design review of the architecture
+=========================================
+
+1 Findings
+==========
+
+The architecture was reviewed before design work by reviewers who had only
+the requirements and the plan. Each finding below was worked as a concrete
+failing case, and the plan was changed as the fix column says. No limit of
+the specification was eased. The last column names the test or run that
+covers the finding, and says where that run has not been made yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - ff, 85 C, PD high, CLK at 100 MHz: the kit's clock-gate cell alone draws 1.4 to 1.7 uA from VDDL, and the budget reached 2.1 uA against 2 uA.
+     - blocker
+     - CLK is stopped at the pin by one NOR2 that PD holds low, with no cell ahead of it. Budget 0.5 uA analog, 0.5 uA logic, 0.2 uA gate coupling.
+     - pd_current from the powerdown bench. Not yet run with the sequencer's routed gates as kit transistors, so the row stays pending.
+   * - R2
+     - VDDL at 1.32 V puts every lv gate at its limit, and the transformer secondary swings about 1.1 V per side, so a varactor or an off coarse switch sees 1.4 to 2.9 V.
+     - blocker
+     - VDDL is 1.2 V at every corner. The varactor and the coarse bank couple through series cap_cmim, and the coarse switches are single-ended with channels at VSS.
+     - lv_stress from the wakeup bench, both bands.
+   * - R3
+     - Upper band, tt: DIV3's clock pairs load DIV2 I alone, moving its edges by about 1.3 ps, 4.6 degrees at 9.6 GHz.
+     - blocker
+     - div3_dummy on DIV2 Q, biased and gated as DIV3, and a copied route.
+     - quad_error in both bands, and the systematic error printed by the spectrum bench without mismatch.
+   * - R4
+     - ss with loaded Q 4: the LC centre falls to 13.7 GHz and the RC corner to 5.7 GHz, and a CML latch output carries a third harmonic of 0.26. Total -20.0 dBc.
+     - major
+     - RC low-pass near 7 GHz at DIV3's output, two RC high-pass sections into lo2_buffer, LC loss set by a parallel rppd.
+     - lo2_image at every corner, and DIV3's third harmonic printed by the spectrum bench.
+   * - R5
+     - One large clock pair in DIV2 gives 0.74 degree of sigma alone, and a 30-sample estimate of sigma spreads 13%, so about 30% of seed sets fail.
+     - major
+     - Matched devices are four separate instances, DIV2's clock is at least 600 mVpp, rppd in the RC sections is at least 20 um2.
+     - quad_error, 30 samples, both bands. DIV2's own 30-sample run is not made yet.
+   * - R6
+     - A BAND edge in the 20 ns before READY's edge lets READY rise over an LO2 that is changing band.
+     - major
+     - BAND is held in a latch that closes at release. Any later difference goes through the ordered sequence, and READY rises only when none is pending.
+     - The sequencer's self-checking bench and its planted fault, not built yet.
+   * - R7
+     - A degenerated diode with a beta helper puts IREF at 1.72 V, not 0.9 V, and a discharged pin needs 19 ns per pF to recover.
+     - major
+     - IREF is specified at 1.6 to 2.0 V. In power-down a two-diode path holds the pin within 0.15 V of its running level.
+     - IREF pin voltage printed by the wakeup bench.
+   * - R8
+     - A symmetric VCO and latches start only from round-off, because ngspice devices are silent in transient.
+     - major
+     - Seeded thermal-level noise across the tank and at every latch output for the first 15 ns after release.
+     - wake_time and the function rows, with each divider's start time printed by the wakeup bench.
+   * - R9
+     - The CPU table left out the planted faults and the drawn DIV1, and the 12 minutes of a wakeup run were a guess.
+     - major
+     - Every configuration and fault is in the table, and one wakeup run at ss is timed.
+     - The timed ss wakeup run in the design notes, and the wall time of the CI run.
+   * - R10
+     - ss_cold: lv switches at the secondary's 0.6 V get too little drive, and a short varactor steps at the ends of the VTUNE window.
+     - blocker
+     - Single-ended coarse switches returned to VSS, varactor tapped through cap_cmim and biased from a diode of its own length.
+     - vco_tuning at every corner, printing each code's frequency at 10% and 90% of VTUNE.
+   * - R11
+     - The model compared a linear image with pins behind a limiting buffer, 4 to 6 dB apart.
+     - blocker
+     - The model applies lo2_buffer's large-signal transfer from a sweep at the same corner.
+     - model_image at tt and ss. The model is not built yet.
+   * - R12
+     - Every tail mirrored a fixed IREF while the loads are rsil, so swings moved 2:1 across corners.
+     - major
+     - Every CML stage takes its tail from a constant-swing line set by an rsil replica.
+     - function_corners, with each block's swing printed by the wakeup bench.
+
+2 Second review
+===============
+
+A second reading of the plan raised two more cases. They are entered here
+in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Upper band, tt, third harmonic 0.07 at the transconductors: the quads' third harmonic mixes with it onto 14.4 GHz with opposite signs in I and Q, giving up to 2.7 degrees of systematic quadrature error, depending on DIV3's delay.
+     - major
+     - To be settled by the spectrum bench's systematic error. The term is added to the quadrature budget.
+     - Systematic quadrature error printed by the spectrum bench in both bands.
+   * - S2
+     - No bench changes band on the running transistor circuit, so a late DIV3 start or a wrong READY goes unseen.
+     - major
+     - A whole-macro run that changes BAND both ways, with seeded noise restarted when DIV3 is enabled.
+     - Not built yet, and listed as pending.

@@ -1,0 +1,55 @@
+# ATRIUM-LO
+
+ATRIUM-LO is a local-oscillator hard macro for IHP SG13G2 microwave radios. One 38.4 GHz VCO gives LO1 at 19.2 GHz and LO2 at 9.6 or 14.4 GHz, both in quadrature. The two LO2 bands come from division and mixing, so the VCO tank is never switched: DIV1 halves the VCO for LO1, DIV2 gives 9.6 GHz I/Q, DIV3 gives 4.8 GHz, and a matched pair of Gilbert mixers adds 9.6 and 4.8 GHz for the upper band or passes 9.6 GHz single-balanced for the lower band. A SystemVerilog sequencer wakes the macro from power-down and orders band changes.
+
+```
+ VTUNE COARSE[1:0]
+   |     |
+ +-v-----v------+ 38.4G +----------+     +------+ 19.2G I/Q  +--------------+
+ | vco_core     |------>|vco_buffer|---->| div1 |--+-------->| lo1_buffer x2|--> LO1_I, LO1_Q
+ | vco_tank     |       +----------+     +------+  |         +--------------+
+ +--------------+                                | 19.2G I
+                                                 v
+                                             +------+ 9.6G I, Q (switching quads)
+                                             | div2 |--------------------+
+                                             +------+                    v
+                                                 | 9.6G I          +-----------+ RC  +--------------+
+                                                 v                 | mixer I   |---->| lo2_buffer x2|--> LO2_I, LO2_Q
+                                             +------+ 4.8G I (Gm)  | mixer Q   |     +--------------+
+                                             | div3 |------------->| LC loads  |
+                                             +------+ off in lower +-----------+
+ IREF --> bias --> tail-bias lines to every block, power-down clamps
+ CLK PD BAND RST_N --> sequencer --> level_shifter x4 --> EN, DIV3_EN, MIX_DB, LOAD_UP;  READY out
+```
+
+## Results
+
+RESULTS
+
+## Tools
+
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its Icarus co-simulation library, Icarus Verilog, Yosys, OpenROAD, KLayout, Magic, Netgen, Python 3 with the packages in `requirements.txt`, and `signoff`, the sign-off command installed with the machine. `signoff run signoff/atrium_lo.toml` prints a verdict on its last line, and only `SIGNOFF PASS` there is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
+
+## Commands
+
+On a fresh machine, each command below does its own set-up.
+
+| Command | What it does |
+|---|---|
+| `bash .ci/run` | installs the packages, builds the sequencer, runs the tests and `signoff run` on every configuration, and prints the open items |
+| `make main` | runs the whole-macro wake-up at the typical corner in the upper band, prints its figures and writes `doc/figures/wakeup_lo2.png` |
+
+`make check` is the test command that `.ci/run` calls once the packages are in place.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| circuits/ | one subcircuit a file, and atrium_lo.spice, the top level |
+| benches/ | ngspice decks and command benches |
+| rtl/ | the sequencer and its co-simulation wrapper |
+| atrium_lo/ | Python package: raw-file reader, measurements, sizing tables, bench figures, plots |
+| tables/ | generated gm/Ic and gm/Id tables (`make tables`) |
+| tests/ | pytest tests and their inputs |
+| signoff/ | the sign-off configuration, the locked limits and the open items |
+| doc/ | design review, design notes and figures |
