@@ -26,26 +26,39 @@ STEP = 10e-12
 LOAD_OHM = 400.0
 TEMPERATURE_K = 300.0
 
-# node pairs, prefixed by the instance path of the macro or chain in each bench
-WAKEUP_PAIRS = {
-    "tank": ("xdut.tank_p", "xdut.tank_n"),
+# node pairs below the chain instance, and the VCO tank below the macro
+CHAIN_PAIRS = {
+    "div1_master": ("d1ip", "d1in"),
+    "div1_slave": ("d1qp", "d1qn"),
+    "div2_master": ("d2ip", "d2in"),
+    "div2_slave": ("d2qp", "d2qn"),
+    "div3_master": ("xdiv3.masterp", "xdiv3.mastern"),
+    "div3_slave": ("xdiv3.slavep", "xdiv3.slaven"),
 }
-CHAIN_PAIRS = {}
+TANK_PAIRS = {"tank": ("xdut.tp", "xdut.tn")}
 
 
 def rms_current(load=LOAD_OHM, step=STEP):
     return np.sqrt(4 * BOLTZMANN * TEMPERATURE_K / load * (0.5 / step))
 
 
-def sources(pairs, start, length, seed):
+def prefixed(pairs, prefix):
+    return {name: tuple(f"{prefix}.{node}" for node in nodes) for name, nodes in pairs.items()}
+
+
+def sources(pairs, start, length, seed, offset=0.0):
+    """One PWL current source a pair. A nonzero offset is held at time zero
+    with alternating signs, so that the operating point of a bench that
+    starts with its latches powered is not a symmetric, singular one."""
     generator = np.random.Generator(np.random.PCG64(seed))
     level = rms_current()
     count = int(round(length / STEP))
     lines = [BANNER, f"* {level * 1e6:.2f} uA rms, {STEP * 1e12:g} ps steps, from {start * 1e9:g} ns for {length * 1e9:g} ns\n"]
-    for name, (positive, negative) in pairs.items():
+    for number, (name, (positive, negative)) in enumerate(pairs.items()):
         values = generator.normal(0.0, level, count)
-        values[0] = values[-1] = 0.0
-        points = [f"0 0 {start:.4g} 0"] + [f"{start + index * STEP:.5g} {value:.4g}" for index, value in enumerate(values)]
+        values[0] = offset * (-1) ** number
+        values[-1] = 0.0
+        points = ([f"0 0"] if start > 0 else []) + [f"{start + index * STEP:.5g} {value:.4g}" for index, value in enumerate(values)]
         points.append(f"{start + count * STEP + STEP:.5g} 0")
         body = " ".join(points)
         lines.append(f"inoise_{name} {positive} {negative} pwl({body})\n")
@@ -54,8 +67,9 @@ def sources(pairs, start, length, seed):
 
 def write(folder):
     folder = Path(folder)
-    (folder / "noise_wakeup.inc").write_text(sources(WAKEUP_PAIRS | CHAIN_PAIRS, 5e-9, 15e-9, 1))
-    (folder / "noise_chain.inc").write_text(sources(CHAIN_PAIRS, 0.0, 1e-9, 2))
+    wakeup = TANK_PAIRS | prefixed(CHAIN_PAIRS, "xdut.xchain")
+    (folder / "noise_wakeup.inc").write_text(sources(wakeup, 5e-9, 15e-9, 1))
+    (folder / "noise_chain.inc").write_text(sources(prefixed(CHAIN_PAIRS, "xchain"), 0.0, 1e-9, 2))
 
 
 if __name__ == "__main__":

@@ -17,9 +17,9 @@ xclampb biasb  MDBB  VSS   VSS  sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p p
 * ----------------------------------------------------------------------------
 * Tails, 3 units each
 * ----------------------------------------------------------------------------
-xtaila  emita  biasa  degena  VSS  npn13G2 Nx=1 m=3
+xtaila  emita  biasa  degena  VSS  npn13G2 Nx=3
 xdegena degena VSS    VSS     rppd w=1u l=1u m=3
-xtailb  emitb  biasb  degenb  VSS  npn13G2 Nx=1 m=3
+xtailb  emitb  biasb  degenb  VSS  npn13G2 Nx=3
 xdegenb degenb VSS    VSS     rppd w=1u l=1u m=3
 
 * ----------------------------------------------------------------------------
@@ -29,11 +29,10 @@ xdegenb degenb VSS    VSS     rppd w=1u l=1u m=3
 xgma    cola   basea  emita   VSS  npn13G2 Nx=1
 xgmb    colb   baseb  emitb   VSS  npn13G2 Nx=1
 
-* degeneration, 28 + 30 + 28 ohm
-* The pair is driven into compression at 300 mVpp on purpose, so that the
-* mixer output moves little with the 4.8 GHz drive level. MDB low opens the
-* middle switch along with tail B, so that no tail A current leaks through
-* side B and the whole 1.5 mA is switched in the lower band.
+* degeneration, 28 + 30 + 28 ohm, low for conversion gain
+* MDB low opens the middle switch along with tail B, so that no tail A
+* current leaks through side B and the whole 1.5 mA is switched in the
+* lower band.
 xdega   emita  splita VSS     rppd w=8u l=0.6u
 xsplit  splita MDB    splitb  VSS  sg13_hv_nmos w=80u l=0.45u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u
 xdegb   splitb emitb  VSS     rppd w=8u l=0.6u
@@ -41,19 +40,19 @@ xdegb   splitb emitb  VSS     rppd w=8u l=0.6u
 * ----------------------------------------------------------------------------
 * Input coupling and base bias
 * ----------------------------------------------------------------------------
-* 123 fF with 4.9 kohm, corner near 260 MHz
-xcoupa  GMP    basea  cap_cmim w=9u l=9u
-xcoupb  GMN    baseb  cap_cmim w=9u l=9u
-xfeeda  ref    basea  VSS     rppd w=0.5u l=9.4u
-xfeedb  ref    baseb  VSS     rppd w=0.5u l=9.4u
+* 110 fF with 2.5 kohm, corner near 580 MHz
+xcoupa  GMP    basea  cap_cmim w=8.51u l=8.51u
+xcoupb  GMN    baseb  cap_cmim w=8.51u l=8.51u
+xfeeda  ref    basea  VSS     rppd w=0.5u l=4.7u
+xfeedb  ref    baseb  VSS     rppd w=0.5u l=4.7u
 
-* divider at 0.73 of VCC, 45 uA
+* divider, 90 uA, 2.07 V at tt, 2.1 ns with the coupling capacitors
 * The base level follows VCC rather than VSS, because the quad emitters do.
-* That keeps the pair's Vce under 1.3 V and its collector junction off at
+* That keeps the pair's Vce under 1.4 V and its collector junction off at
 * every corner, with base currents included.
-xrefon  reftop ENB   VCC   VCC  sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xreftop reftop ref    VSS     rppd w=0.5u l=38.4u
-xrefbot ref    VSS    VSS     rppd w=0.5u l=104.6u
+xrefon  reftop ENB   VCC   VCC  sg13_hv_pmos w=4u l=0.45u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xreftop reftop ref    VSS     rppd w=0.5u l=23.8u
+xrefbot ref    VSS    VSS     rppd w=0.5u l=47.3u
 
 * ----------------------------------------------------------------------------
 * Switching quad
@@ -75,9 +74,9 @@ xindn   VCC    OUTN   inductor_q l=0.5n q=10 f0=9.6g
 xtankp  OUTP   VCC    cap_cmim w=11.03u l=11.03u
 xtankn  OUTN   VCC    cap_cmim w=11.03u l=11.03u
 
-* 1.5 kohm, the lo2_buffer input brings the loaded Q to 5
-xlossp  OUTP   VCC    VSS     rppd w=1u l=5.5u
-xlossn  OUTN   VCC    VSS     rppd w=1u l=5.5u
+* 3 kohm, the lo2_buffer input brings the loaded Q to 5.3
+xlossp  OUTP   VCC    VSS     rppd w=1u l=11.3u
+xlossn  OUTN   VCC    VSS     rppd w=1u l=11.3u
 
 * ----------------------------------------------------------------------------
 * Band capacitor

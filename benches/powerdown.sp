@@ -1,0 +1,49 @@
+powerdown  whole macro in power-down with the clock running
+* ============================================================================
+* powerdown.sp  supply current of the macro in power-down
+* ============================================================================
+* PD stays high, CLK runs at 100 MHz, IREF is applied from its own supply
+* and VTUNE sits at 1.2 V. The current is averaged over the last 30 ns.
+
+.include ../circuits/atrium_lo.spice
+.param band=1 vddl=1.2
+
+vcc_source   vcc    0      {vdd}
+vddl_source  vddl   0      {vddl}
+iref_source  0      iref   100u
+cpin         iref   0      0.5p
+vtune_source vtsrc  0      1.2
+rtune        vtsrc  vtune  1k
+vcoarse0     coarse0 0     0
+vcoarse1     coarse1 0     {vddl}
+vclk         clk    0      pulse(0 {vddl} 2n 100p 100p 4.9n 10n)
+vrst         rst_n  0      {vddl}
+vpd          pd     0      {vddl}
+vband        band   0      {vddl*band}
+
+xdut vcc vddl 0 iref vtune coarse0 coarse1 clk rst_n pd band ready
++ lo1_ip lo1_in lo1_qp lo1_qn lo2_ip lo2_in lo2_qp lo2_qn atrium_lo
+cl1 lo1_ip 0 50f
+cl2 lo1_in 0 50f
+cl3 lo1_qp 0 50f
+cl4 lo1_qn 0 50f
+cl5 lo2_ip 0 50f
+cl6 lo2_in 0 50f
+cl7 lo2_qp 0 50f
+cl8 lo2_qn 0 50f
+crdy ready 0 10f
+
+.tran 10p 50n
+.control
+run
+meas tran icc_avg avg i(vcc_source) from=20n to=50n
+meas tran iddl_avg avg i(vddl_source) from=20n to=50n
+meas tran iref_pin_v avg v(iref) from=20n to=50n
+let i_vcc_ua = -icc_avg*1e6
+let i_vddl_ua = -iddl_avg*1e6
+let i_total_ua = i_vcc_ua + i_vddl_ua
+echo i_vcc_ua = $&i_vcc_ua
+echo i_vddl_ua = $&i_vddl_ua
+echo i_total_ua = $&i_total_ua
+.endc
+.end

@@ -1,0 +1,63 @@
+spectrum  divider-mixer chain from a 38.4 GHz source, LO2 image and quadrature
+* ============================================================================
+* spectrum.sp  LO2 image and quadrature of the divider-mixer chain
+* ============================================================================
+* The chain runs from a sine source in place of the VCO buffer, with the
+* real bias block. The FFT covers the last 10 periods of 4.8 GHz.
+
+.include ../circuits/atrium_lo.spice
+.include noise_chain.inc
+.param band=1 vddl=1.2
+
+* ----------------------------------------------------------------------------
+* Supplies, reference and controls
+* ----------------------------------------------------------------------------
+vcc_source  vcc    0     {vdd}
+iref_source 0      iref  100u
+cpin        iref   0     0.5p
+ven         en_s   0     {vdd}
+venb        enb_s  0     0
+vd3         d3_s   0     {vdd*band}
+vd3b        d3b_s  0     {vdd*(1-band)}
+ren         en_s   en    1k
+renb        enb_s  enb   1k
+rd3         d3_s   d3en  1k
+rd3b        d3b_s  d3enb 1k
+rmdb        d3_s   mdb   1k
+rmdbb       d3b_s  mdbb  1k
+rlup        d3_s   lup   1k
+rlupb       d3b_s  lupb  1k
+xbias       iref   bt    bt    bs    bs    en    enb   vcc   0   bias
+
+* ----------------------------------------------------------------------------
+* 38.4 GHz source, 400 mVpp differential through 50 ohm per side
+* ----------------------------------------------------------------------------
+vckp        ckp_s  0     sin({vdd-0.2} 0.1  38.4g 0 0 0)
+vckn        ckn_s  0     sin({vdd-0.2} 0.1  38.4g 0 0 180)
+rckp        ckp_s  ckp   50
+rckn        ckn_s  ckn   50
+
+* ----------------------------------------------------------------------------
+* Chain and pin loads
+* ----------------------------------------------------------------------------
+xchain ckp ckn bs bt en enb d3en d3enb mdb mdbb lup lupb
++ lo1_ip lo1_in lo1_qp lo1_qn lo2_ip lo2_in lo2_qp lo2_qn vcc 0 lo_chain
+cl1 lo1_ip 0 50f
+cl2 lo1_in 0 50f
+cl3 lo1_qp 0 50f
+cl4 lo1_qn 0 50f
+cl5 lo2_ip 0 50f
+cl6 lo2_in 0 50f
+cl7 lo2_qp 0 50f
+cl8 lo2_qn 0 50f
+
+.options gmin=1e-10
+.tran 1p 4n 0 1p
+.control
+save v(lo2_ip) v(lo2_in) v(lo2_qp) v(lo2_qn) v(lo1_ip) v(lo1_in) v(lo1_qp) v(lo1_qn)
++ v(xchain.d3p) v(xchain.d3n) v(xchain.mip) v(xchain.min) v(xchain.mqp) v(xchain.mqn)
++ v(xchain.d2ip) v(xchain.d2in) v(xchain.d2qp) v(xchain.d2qn) i(vcc_source)
+run
+write spectrum.raw
+.endc
+.end

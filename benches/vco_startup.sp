@@ -1,0 +1,150 @@
+VCO start-up margin, core conductance against tank loss
+* ============================================================================
+* vco_startup.sp  VCO core negative conductance against tank loss
+* ============================================================================
+* The core and the tank are separate instances, each driven by a
+* differential AC current at its TP and TN pins. The tank carries the buffer
+* and the div1 input that it sees in the macro.
+
+* ----------------------------------------------------------------------------
+* Supplies and controls
+* ----------------------------------------------------------------------------
+vcc      vcc      0        {vdd}
+vddl     vddl     0        {vddl}
+ven      ensrc    0        {vdd}
+ren      ensrc    en       1k
+venb     enbsrc   0        0
+renb     enbsrc   enb      1k
+vc0      c0src    0        0
+rc0      c0src    coarse0  1k
+vc1      c1src    0        0
+rc1      c1src    coarse1  1k
+vtu      vtsrc    0        0.12
+rtu      vtsrc    vtune    1k
+
+* ----------------------------------------------------------------------------
+* Bias lines
+* ----------------------------------------------------------------------------
+* BT, 0.5 mA into a diode-connected tail unit
+ibt      0        bt       0.5m
+xqbt     bt       bt       btd      0     npn13G2 Nx=1
+xrbt     btd      0        0        rppd w=1u l=1u
+
+* BS is a fixed voltage over rsil, copied into the diode, so that it follows
+* 1/R of rsil over process and temperature as the bias block's line does.
+vbsr     bsref    0        0.5
+xrbsr    bsref    bssense  0        rsil w=1u l=140u            $ 1 kohm at tt
+vbss     bssense  0        0
+fbs      0        bs       vbss     1
+xqbs     bs       bs       bsd      0     npn13G2 Nx=1
+xrbs     bsd      0        0        rppd w=1u l=1u
+
+* ----------------------------------------------------------------------------
+* Core alone
+* ----------------------------------------------------------------------------
+xcore    vcc      0        bt       enb   ctp      ctn      vco_core
+iacc     ctn      ctp      dc 0 ac 1
+
+* ----------------------------------------------------------------------------
+* Tank with its loads
+* ----------------------------------------------------------------------------
+xtank    0        vddl     en       vtune coarse0  coarse1  ttp  ttn  vco_tank
+xbuf     vcc      0        bs       ttp   ttn      vcop     vcon      vco_buffer
+iact     ttn      ttp      dc 0 ac 1
+
+* The primary has no DC path of its own once the core is away.
+rdcp     ttp      0        1g
+rdcn     ttn      0        1g
+
+* div1 clock input estimate: followers on three BS units behind 1.5 um of
+* rppd, each driving two Nx=2 clock pairs with 3.5 mA tails, and 60 um wires
+cwp      vcop     0        9f
+cwn      vcon     0        9f
+xqdfp    vcc      vcop     dfp      0     npn13G2 Nx=1
+xqdfn    vcc      vcon     dfn      0     npn13G2 Nx=1
+xrdfp    dfp      dfpc     0        rppd w=1u l=1.5u
+xrdfn    dfn      dfnc     0        rppd w=1u l=1.5u
+xqdtp    dfpc     bs       dtpe     0     npn13G2 Nx=1 m=3
+xrdtp    dtpe     0        0        rppd w=1u l=1u m=3
+xqdtn    dfnc     bs       dtne     0     npn13G2 Nx=1 m=3
+xrdtn    dtne     0        0        rppd w=1u l=1u m=3
+xqdm1    dm1      dfp      dmt      0     npn13G2 Nx=2
+xqdm2    dm2      dfn      dmt      0     npn13G2 Nx=2
+xqds1    ds1      dfn      dst      0     npn13G2 Nx=2
+xqds2    ds2      dfp      dst      0     npn13G2 Nx=2
+xrdm1    vcc      dm1      0        rsil w=2u l=33.6u
+xrdm2    vcc      dm2      0        rsil w=2u l=33.6u
+xrds1    vcc      ds1      0        rsil w=2u l=33.6u
+xrds2    vcc      ds2      0        rsil w=2u l=33.6u
+xqdmt    dmt      bs       dmte     0     npn13G2 Nx=1 m=7
+xrdmt    dmte     0        0        rppd w=1u l=1u m=7
+xqdst    dst      bs       dste     0     npn13G2 Nx=1 m=7
+xrdst    dste     0        0        rppd w=1u l=1u m=7
+
+.options method=gear reltol=1e-4
+
+* ----------------------------------------------------------------------------
+* Ratio at each coarse code and tune end
+* ----------------------------------------------------------------------------
+* The oscillation frequency is the first rise of the summed susceptance
+* through zero. Above 60 GHz the largest ratio found at any other rise is
+* printed too, because the transformer has a second mode there.
+.control
+compose c0set values 0 0 1.2 1.2 0 0 1.2 1.2
+compose c1set values 0 0 0 0 1.2 1.2 1.2 1.2
+compose vtset values 0.12 1.08 0.12 1.08 0.12 1.08 0.12 1.08
+let ratios = vector(8)
+let uppers = vector(8)
+let freqs = vector(8)
+let k = 0
+while k < 8
+  alter vc0 dc = c0set[k]
+  alter vc1 dc = c1set[k]
+  alter vtu dc = vtset[k]
+  op
+  ac lin 801 25g 105g
+  let ycore = 1/(v(ctp)-v(ctn))
+  let ytank = 1/(v(ttp)-v(ttn))
+  let bsum = imag(ycore)+imag(ytank)
+  let gneg = -real(ycore)
+  let gloss = real(ytank)
+  meas ac fosc when bsum=0 rise=1
+  meas ac gneg_osc find gneg at=fosc
+  meas ac gloss_osc find gloss at=fosc
+  let const.ratios[k] = gneg_osc/gloss_osc
+  let const.freqs[k] = fosc/1e9
+  let n = length(bsum)
+  let rises = (bsum[0,n-2] lt 0)*(bsum[1,n-1] ge 0)
+  let above = real(frequency[0,n-2]) gt 60e9
+  let const.uppers[k] = vecmax(rises*above*gneg[0,n-2]/gloss[0,n-2])
+  destroy
+  let k = k + 1
+end
+
+let r0 = ratios[0]
+let r1 = ratios[1]
+let r2 = ratios[2]
+let r3 = ratios[3]
+let r4 = ratios[4]
+let r5 = ratios[5]
+let r6 = ratios[6]
+let r7 = ratios[7]
+echo "ratio_c0_lo = $&r0"
+echo "ratio_c0_hi = $&r1"
+echo "ratio_c1_lo = $&r2"
+echo "ratio_c1_hi = $&r3"
+echo "ratio_c2_lo = $&r4"
+echo "ratio_c2_hi = $&r5"
+echo "ratio_c3_lo = $&r6"
+echo "ratio_c3_hi = $&r7"
+let f0 = freqs[0]
+let f7 = freqs[7]
+echo "fosc_c0_lo_ghz = $&f0"
+echo "fosc_c3_hi_ghz = $&f7"
+let upper = vecmax(uppers)
+echo "upper_mode_ratio = $&upper"
+let worst = vecmin(ratios)
+echo "ratio = $&worst"
+.endc
+
+.end

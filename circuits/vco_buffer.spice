@@ -1,0 +1,51 @@
+* ============================================================================
+* vco_buffer.spice  VCO output buffer into div1's clock input
+* ============================================================================
+
+.subckt vco_buffer VCC VSS BS TP TN VCOP VCON
+
+* ----------------------------------------------------------------------------
+* Input tap
+* ----------------------------------------------------------------------------
+* The 16 fF series and shunt capacitors halve the tank swing, so the
+* follower bases, biased at VCC, forward-bias their collectors by 0.4 V at most.
+xccp     TP       bp       cap_cmim w=3.2u l=3.2u               $ 16 fF
+xccn     TN       bn       cap_cmim w=3.2u l=3.2u
+xcsp     bp       VSS      cap_cmim w=3.2u l=3.2u               $ 16 fF
+xcsn     bn       VSS      cap_cmim w=3.2u l=3.2u
+xrbp     VCC      bp       VSS      rppd w=0.5u l=40u           $ 21 kohm, 0.7 ns
+xrbn     VCC      bn       VSS      rppd w=0.5u l=40u
+
+* ----------------------------------------------------------------------------
+* Followers
+* ----------------------------------------------------------------------------
+xqfp     VCC      bp       fp       VSS   npn13G2 Nx=2          $ 0.5 mA, Vce 0.9 V
+xqfn     VCC      bn       fn       VSS   npn13G2 Nx=2
+
+* The rppd drop holds each follower tail under 1.6 V Vce at 3.6 V.
+xrcp     fp       fcp      VSS      rppd w=1u l=6.7u            $ 1.8 kohm, 0.9 V
+xrcn     fn       fcn      VSS      rppd w=1u l=6.7u
+xqtp     fcp      BS       tdp      VSS   npn13G2 Nx=1
+xrtp     tdp      VSS      VSS      rppd w=1u l=1u
+xqtn     fcn      BS       tdn      VSS   npn13G2 Nx=1
+xrtn     tdn      VSS      VSS      rppd w=1u l=1u
+
+* ----------------------------------------------------------------------------
+* CML stage
+* ----------------------------------------------------------------------------
+* The common load resistor drops the output common mode by 0.2 V, which
+* keeps the pair's Vce under 1.6 V when both Vbe are large at -40 C.
+xrcl     VCC      vcl      VSS      rsil w=4u l=40u             $ 70 ohm
+xrla     vcl      VCON     VSS      rsil w=2u l=30u             $ 110 ohm, 0.33 V at 3 mA
+xrlb     vcl      VCOP     VSS      rsil w=2u l=30u
+xqa      VCON     fp       tail     VSS   npn13G2 Nx=3          $ 0.5 mA an emitter at balance, fT 257 GHz (npn13G2 table, tt 27 C, 0.58 mA)
+xqb      VCOP     fn       tail     VSS   npn13G2 Nx=3
+
+* The tail capacitor holds the emitters through the crossing, which keeps
+* the pair's peak Vce down and lifts the output by 25%.
+xctl     tail     VSS      cap_cmim w=10u l=10u                 $ 0.15 pF
+xrct     tail     tcol     VSS      rppd w=2u l=0.4u            $ 85 ohm, 0.25 V
+xqt      tcol     BS       tdeg     VSS   npn13G2 Nx=6          $ 3 mA
+xrt      tdeg     VSS      VSS      rppd w=1u l=1u m=6
+
+.ends vco_buffer
