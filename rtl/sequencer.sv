@@ -89,6 +89,10 @@ module sequencer (
                         state <= band_sync[1] ? TO_UPPER : TO_LOWER;
                         count <= 3'd0;
                         ready <= 1'b0;
+                    end else begin
+                        // A BAND pulse that ends during a change leaves READY
+                        // low on entry; it rises once the pin agrees again.
+                        ready <= 1'b1;
                     end
                 end
                 TO_UPPER: begin
