@@ -20,6 +20,7 @@ from atrium_lo import measure, raw
 RELEASE = 5e-9
 F_VCO_NOMINAL = 38.4e9
 RATIO_TOLERANCE = 0.005
+TRAPEZOID = getattr(np, "trapezoid", None) or np.trapz
 
 
 def differential(plot, positive, negative):
@@ -32,7 +33,7 @@ def differential(plot, positive, negative):
 def check_outputs(plot, band, start, stop):
     """Frequencies of every output pair, whether each runs at its ratio, and I/Q order."""
     found = OrderedDict()
-    t, vco = differential(plot, "vcop", "vcon")
+    t, vco = differential(plot, "xdut.vcop", "xdut.vcon")
     f_vco = measure.frequency(t, vco, start, stop)
     found["f_vco_ghz"] = f_vco / 1e9
     expected = {"lo1": f_vco / 2, "lo2": f_vco * (3 / 8 if band else 1 / 4)}
@@ -49,6 +50,15 @@ def check_outputs(plot, band, start, stop):
         found[f"{name}_iq_phase_deg"] = phase
         good &= 45 < phase < 135
     return found, good
+
+
+def start_time(t, v, final_swing, share=0.5, cycles=4):
+    """Time after release from which every cycle swings at least share of the final swing."""
+    times, swings = measure.cycle_swings(t, v, start=RELEASE)
+    low = np.nonzero(swings < share * final_swing)[0]
+    if len(low) and low[-1] + cycles >= len(swings):
+        raise measure.MeasureError("the output never settles above half its final swing")
+    return (times[low[-1] + 1] if len(low) else times[0]) - RELEASE
 
 
 # ----------------------------------------------------------------------------
@@ -72,8 +82,8 @@ def wakeup(plot, band, lv_pairs=()):
     keep = (t >= final_start) & (t <= final_stop)
     vcc = plot["v(vcc)"].real[keep].mean()
     vddl = plot["v(vddl)"].real[keep].mean()
-    icc = -np.trapz(plot["i(vcc_source)"].real[keep], t[keep]) / (t[keep][-1] - t[keep][0])
-    iddl = -np.trapz(plot["i(vddl_source)"].real[keep], t[keep]) / (t[keep][-1] - t[keep][0])
+    icc = -TRAPEZOID(plot["i(vcc_source)"].real[keep], t[keep]) / (t[keep][-1] - t[keep][0])
+    iddl = -TRAPEZOID(plot["i(vddl_source)"].real[keep], t[keep]) / (t[keep][-1] - t[keep][0])
     figures["icc_ma"] = icc * 1e3
     figures["iddl_ma"] = iddl * 1e3
     figures["power_mw"] = (icc * vcc + iddl * vddl) * 1e3
@@ -89,6 +99,33 @@ def wakeup(plot, band, lv_pairs=()):
     figures.update(checks)
     figures["outputs_ok"] = int(good)
     figures["lo_swing_min_mvpp"] = min(swings.values()) * 1e3 if good else 0.0
+
+    # Block swings and divider start times
+    blocks = {"vco_buffer": "xdut.vco", "div1": "xdut.xchain.d1i", "div2": "xdut.xchain.d2i",
+              "div3": "xdut.xchain.d3", "mixer": "xdut.xchain.mi"}
+    for block, node in blocks.items():
+        if block == "div3" and not band:
+            continue
+        t, v = differential(plot, f"{node}p", f"{node}n")
+        final_swing = measure.swing(t, v, final_start, final_stop)
+        figures[f"swing_{block}_mvpp"] = final_swing * 1e3
+        if block.startswith("div"):
+            figures[f"start_{block}_ns"] = start_time(t, v, final_swing) * 1e9
+
+    # IREF pin, in power-down and running
+    t = plot["time"].real
+    iref = plot["v(iref)"].real
+    figures["iref_pd_v"] = iref[(t > 1e-9) & (t < RELEASE)].mean()
+    figures["iref_run_v"] = iref[(t >= final_start) & (t <= final_stop)].mean()
+
+    # LO2 image at the pins, upper band
+    if band:
+        levels = []
+        for side in ("i", "q"):
+            t, v = differential(plot, f"lo2_{side}p", f"lo2_{side}n")
+            base = figures[f"f_lo2_{side}_ghz"] * 1e9 / 3
+            levels.append(measure.spur_dbc(t, v, base, 3 * base, base, 10, final_stop))
+        figures["lo2_image_dbc"] = measure.worst(levels)[0]
 
     # Largest voltage across an lv device
     if lv_pairs:

@@ -47,11 +47,13 @@ cl7 lo2_qp 0 50f
 cl8 lo2_qn 0 50f
 crdy ready 0 10f
 
-.tran 2p 95n 0 2p
+.tran 3p 95n 0 3p
 .control
 .include lv_probes.save
 save v(lo2_ip) v(lo2_in) v(lo2_qp) v(lo2_qn) v(lo1_ip) v(lo1_in) v(lo1_qp) v(lo1_qn)
 + v(xdut.vcop) v(xdut.vcon) v(vcc) v(vddl) v(iref) v(ready) i(vcc_source) i(vddl_source)
++ v(xdut.xchain.d1ip) v(xdut.xchain.d1in) v(xdut.xchain.d2ip) v(xdut.xchain.d2in)
++ v(xdut.xchain.d3p) v(xdut.xchain.d3n) v(xdut.xchain.mip) v(xdut.xchain.min)
 run
 write wakeup.raw
 .endc
