@@ -294,7 +294,10 @@ let pm_bs = 180 + ph_unity_bs
 let phase_margin_deg = min(pm_bt, pm_bs)
 echo phase_margin_bt_deg = $&pm_bt
 echo phase_margin_bs_deg = $&pm_bs
-echo unity_bt_mhz = $&f_unity_bt
+let unity_bt_mhz = f_unity_bt/1e6
+let unity_bs_mhz = f_unity_bs/1e6
+echo unity_bt_mhz = $&unity_bt_mhz
+echo unity_bs_mhz = $&unity_bs_mhz
 echo phase_margin_deg = $&phase_margin_deg
 .endc
 .end

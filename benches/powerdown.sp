@@ -8,6 +8,10 @@ powerdown  whole macro in power-down with the clock running
 .include ../circuits/atrium_lo.spice
 .param band=1 vddl=1.2
 
+* No HBT carries current here, and the kit's self-heating network stalls
+* the operating point at zero current (ff, 85 C), so it is switched off.
+.param hbt_selft=0
+
 vcc_source   vcc    0      {vdd}
 vddl_source  vddl   0      {vddl}
 iref_source  0      iref   100u

@@ -17,10 +17,10 @@
 * hold the pin near its running level.
 xsrun   IREF  EN    nref  VSS  sg13_hv_nmos w=10u  l=0.45u ng=2 as=1.5p ad=1.5p ps=13u pd=13u
 * 0.1 mA at 0.80 V, 0.19 V across R0 (npn13G2 table, tt 27 C, 0.1 mA)
-xq0     nref  BTS   e0    VSS  npn13G2 Nx=1
+xq0     nref  BTS   e0    VSS  npn13G2 Nx=1 selft={hbt_selft}
 * R0 = 2.1 kohm, sized so a unit at 5x the current and 327 ohm matches
 xr0     e0    VSS   VSS        rppd w=1u l=8u
-xq1     VCC   nref  BT    VSS  npn13G2 Nx=1
+xq1     VCC   nref  BT    VSS  npn13G2 Nx=1 selft={hbt_selft}
 * helper pull-down, 0.1 mA
 xr1     BT    VSS   VSS        rppd w=1u l=38u
 * dominant pole of the reference loop
@@ -31,15 +31,15 @@ xc0     nref  VSS              cap_cmim w=8u l=8u
 * ----------------------------------------------------------------------------
 * Qr runs at the density of Q0 (Nx=2, 0.2 mA), so its rsil emitter
 * resistor carries the same voltage as R0: I(rsil)*R(rsil) = 0.1 mA * R0.
-xqr     nmir  BT    er    VSS  npn13G2 Nx=2
+xqr     nmir  BT    er    VSS  npn13G2 Nx=2 selft={hbt_selft}
 * 960 ohm of rsil at tt
 xrr     er    VSS   VSS        rsil w=0.5u l=68u
 * hv PMOS mirror 1 : 2.25 into the BS unit reference
 xpm1    nmir  nmir  VCC   VCC  sg13_hv_pmos w=8u  l=1u ng=2 as=1.2p ad=1.2p ps=11u pd=11u
 xpm2    nbs   nmir  VCC   VCC  sg13_hv_pmos w=18u l=1u ng=4 as=2.7p ad=2.7p ps=24u pd=24u
-xqbs    nbs   BSS   ebs   VSS  npn13G2 Nx=1
+xqbs    nbs   BSS   ebs   VSS  npn13G2 Nx=1 selft={hbt_selft}
 xrbs    ebs   VSS   VSS        rppd w=1u l=1u
-xqbh    VCC   nbs   BS    VSS  npn13G2 Nx=1
+xqbh    VCC   nbs   BS    VSS  npn13G2 Nx=1 selft={hbt_selft}
 * 0.25 mA keeps the line pole above the loop's unity gain
 xrbh    BS    VSS   VSS        rppd w=1u l=16u
 xc1     nbs   VSS              cap_cmim w=20u l=20u
@@ -58,7 +58,7 @@ xcmir   nmir  EN    VCC   VCC  sg13_hv_pmos w=2u l=0.45u ng=1 as=0.6p ad=0.6p ps
 xspd    IREF  ENB   npd0  VSS  sg13_hv_nmos w=10u l=0.45u ng=2 as=1.5p ad=1.5p ps=13u pd=13u
 * 0.2 V more, to match the running level within 0.15 V
 xrpd    npd0  npd1  VSS        rppd w=1u l=8u
-xqd1    npd1  npd1  npd2  VSS  npn13G2 Nx=1
-xqd2    npd2  npd2  VSS   VSS  npn13G2 Nx=1
+xqd1    npd1  npd1  npd2  VSS  npn13G2 Nx=1 selft={hbt_selft}
+xqd2    npd2  npd2  VSS   VSS  npn13G2 Nx=1 selft={hbt_selft}
 
 .ends bias

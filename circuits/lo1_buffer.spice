@@ -11,12 +11,12 @@
 * device then has up to 0.45 V forward on its collector junction at the swing
 * peaks, which is short of saturation in this device.
 * Nx=2 for 2.5 mA, 1.25 mA per emitter at fT 320 GHz (npn13G2 table, tt 27 C, 1.25 mA)
-xswp    OUTN   INP    emit    VSS  npn13G2 Nx=2
-xswn    OUTP   INN    emit    VSS  npn13G2 Nx=2
+xswp    OUTN   INP    emit    VSS  npn13G2 Nx=2 selft={hbt_selft}
+xswn    OUTP   INN    emit    VSS  npn13G2 Nx=2 selft={hbt_selft}
 
 * 318 ohm, takes 0.8 V off the tail's Vce
 xdrop   emit   tail   VSS     rsil w=2u l=90.5u
-xtail   tail   BS     degen   VSS  npn13G2 Nx=5
+xtail   tail   BS     degen   VSS  npn13G2 Nx=5 selft={hbt_selft}
 xdegen  degen  VSS    VSS     rppd w=1u l=1u m=5
 
 * 235 ohm, 590 mV on BS

@@ -33,12 +33,12 @@ xsh2n   basen  ref    VSS     rppd w=4.5u l=5.6u
 * Output stage
 * ----------------------------------------------------------------------------
 * Nx=2 for 2.5 mA, 1.25 mA per emitter at fT 320 GHz (npn13G2 table, tt 27 C, 1.25 mA)
-xswp    OUTN   basep  emit    VSS  npn13G2 Nx=2
-xswn    OUTP   basen  emit    VSS  npn13G2 Nx=2
+xswp    OUTN   basep  emit    VSS  npn13G2 Nx=2 selft={hbt_selft}
+xswn    OUTP   basen  emit    VSS  npn13G2 Nx=2 selft={hbt_selft}
 
 * 188 ohm, takes 0.47 V off the tail's Vce
 xdrop   emit   tail   VSS     rsil w=2u l=53u
-xtail   tail   BS     degen   VSS  npn13G2 Nx=5
+xtail   tail   BS     degen   VSS  npn13G2 Nx=5 selft={hbt_selft}
 xdegen  degen  VSS    VSS     rppd w=1u l=1u m=5
 
 * 235 ohm, 590 mV on BS

@@ -17,17 +17,17 @@ xclampb biasb  MDBB  VSS   VSS  sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p p
 * ----------------------------------------------------------------------------
 * Tails, 3 units each
 * ----------------------------------------------------------------------------
-xtaila  emita  biasa  degena  VSS  npn13G2 Nx=3
+xtaila  emita  biasa  degena  VSS  npn13G2 Nx=3 selft={hbt_selft}
 xdegena degena VSS    VSS     rppd w=1u l=1u m=3
-xtailb  emitb  biasb  degenb  VSS  npn13G2 Nx=3
+xtailb  emitb  biasb  degenb  VSS  npn13G2 Nx=3 selft={hbt_selft}
 xdegenb degenb VSS    VSS     rppd w=1u l=1u m=3
 
 * ----------------------------------------------------------------------------
 * Transconductor pair
 * ----------------------------------------------------------------------------
 * 1.5 mA each, fT 330 GHz (npn13G2 table, tt 27 C, 1.5 mA)
-xgma    cola   basea  emita   VSS  npn13G2 Nx=1
-xgmb    colb   baseb  emitb   VSS  npn13G2 Nx=1
+xgma    cola   basea  emita   VSS  npn13G2 Nx=1 selft={hbt_selft}
+xgmb    colb   baseb  emitb   VSS  npn13G2 Nx=1 selft={hbt_selft}
 
 * degeneration, 28 + 30 + 28 ohm, low for conversion gain
 * MDB low opens the middle switch along with tail B, so that no tail A
@@ -58,10 +58,10 @@ xrefbot ref    VSS    VSS     rppd w=0.5u l=47.3u
 * Switching quad
 * ----------------------------------------------------------------------------
 * four instances, 0.75 mA mean, fT 280 GHz (npn13G2 table, tt 27 C, 0.75 mA)
-xquad1  OUTP   LOP    cola    VSS  npn13G2 Nx=1
-xquad2  OUTN   LON    cola    VSS  npn13G2 Nx=1
-xquad3  OUTN   LOP    colb    VSS  npn13G2 Nx=1
-xquad4  OUTP   LON    colb    VSS  npn13G2 Nx=1
+xquad1  OUTP   LOP    cola    VSS  npn13G2 Nx=1 selft={hbt_selft}
+xquad2  OUTN   LON    cola    VSS  npn13G2 Nx=1 selft={hbt_selft}
+xquad3  OUTN   LOP    colb    VSS  npn13G2 Nx=1 selft={hbt_selft}
+xquad4  OUTP   LON    colb    VSS  npn13G2 Nx=1 selft={hbt_selft}
 
 * ----------------------------------------------------------------------------
 * LC load

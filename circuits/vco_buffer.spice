@@ -19,15 +19,15 @@ xrbn     VCC      bn       VSS      rppd w=0.5u l=40u
 * ----------------------------------------------------------------------------
 * Followers
 * ----------------------------------------------------------------------------
-xqfp     VCC      bp       fp       VSS   npn13G2 Nx=2          $ 0.5 mA, Vce 0.9 V
-xqfn     VCC      bn       fn       VSS   npn13G2 Nx=2
+xqfp     VCC      bp       fp       VSS   npn13G2 Nx=2 selft={hbt_selft}          $ 0.5 mA, Vce 0.9 V
+xqfn     VCC      bn       fn       VSS   npn13G2 Nx=2 selft={hbt_selft}
 
 * The rppd drop holds each follower tail under 1.6 V Vce at 3.6 V.
 xrcp     fp       fcp      VSS      rppd w=1u l=6.7u            $ 1.8 kohm, 0.9 V
 xrcn     fn       fcn      VSS      rppd w=1u l=6.7u
-xqtp     fcp      BS       tdp      VSS   npn13G2 Nx=1
+xqtp     fcp      BS       tdp      VSS   npn13G2 Nx=1 selft={hbt_selft}
 xrtp     tdp      VSS      VSS      rppd w=1u l=1u
-xqtn     fcn      BS       tdn      VSS   npn13G2 Nx=1
+xqtn     fcn      BS       tdn      VSS   npn13G2 Nx=1 selft={hbt_selft}
 xrtn     tdn      VSS      VSS      rppd w=1u l=1u
 
 * ----------------------------------------------------------------------------
@@ -38,14 +38,14 @@ xrtn     tdn      VSS      VSS      rppd w=1u l=1u
 xrcl     VCC      vcl      VSS      rsil w=4u l=40u             $ 70 ohm
 xrla     vcl      VCON     VSS      rsil w=2u l=30u             $ 110 ohm, 0.33 V at 3 mA
 xrlb     vcl      VCOP     VSS      rsil w=2u l=30u
-xqa      VCON     fp       tail     VSS   npn13G2 Nx=3          $ 0.5 mA an emitter at balance, fT 257 GHz (npn13G2 table, tt 27 C, 0.58 mA)
-xqb      VCOP     fn       tail     VSS   npn13G2 Nx=3
+xqa      VCON     fp       tail     VSS   npn13G2 Nx=3 selft={hbt_selft}          $ 0.5 mA an emitter at balance, fT 257 GHz (npn13G2 table, tt 27 C, 0.58 mA)
+xqb      VCOP     fn       tail     VSS   npn13G2 Nx=3 selft={hbt_selft}
 
 * The tail capacitor holds the emitters through the crossing, which keeps
 * the pair's peak Vce down and lifts the output by 25%.
 xctl     tail     VSS      cap_cmim w=10u l=10u                 $ 0.15 pF
 xrct     tail     tcol     VSS      rppd w=2u l=0.4u            $ 85 ohm, 0.25 V
-xqt      tcol     BS       tdeg     VSS   npn13G2 Nx=6          $ 3 mA
+xqt      tcol     BS       tdeg     VSS   npn13G2 Nx=6 selft={hbt_selft}          $ 3 mA
 xrt      tdeg     VSS      VSS      rppd w=1u l=1u m=6
 
 .ends vco_buffer

@@ -16,9 +16,9 @@ xcnb     nbias    VSS      cap_cmim w=10u l=10u                 $ 0.15 pF, 0.3 n
 
 * The follower's base is decoupled because a follower fed from kilohms
 * looks inductive, and that inductance rang with the bases at 2 GHz.
-xqf      VCC      nbias    vbf      VSS   npn13G2 Nx=1          $ 0.5 mA, Vce 1.2 V
+xqf      VCC      nbias    vbf      VSS   npn13G2 Nx=1 selft={hbt_selft}          $ 0.5 mA, Vce 1.2 V
 xrfc     vbf      vfc      VSS      rppd w=1u l=5.9u            $ 1.6 kohm, tail Vce 0.7 to 1.5 V
-xqft     vfc      BT       vfe      VSS   npn13G2 Nx=1
+xqft     vfc      BT       vfe      VSS   npn13G2 Nx=1 selft={hbt_selft}
 xrft     vfe      VSS      VSS      rppd w=1u l=1u
 xcvf     vbf      VSS      cap_cmim w=20u l=20u                 $ 0.6 pF
 
@@ -32,14 +32,14 @@ xlbn     vb       TN       inductor_q l=2n q=15 f0=38.4g
 * Collector rail
 * ----------------------------------------------------------------------------
 * one Vbe below VCC, so the pair's Vce stays near 1.3 V at every supply
-xqd      VCC      VCC      vcr      VSS   npn13G2 Nx=8          $ 8 mA, 1 mA an emitter
+xqd      VCC      VCC      vcr      VSS   npn13G2 Nx=8 selft={hbt_selft}          $ 8 mA, 1 mA an emitter
 xcd      vcr      VSS      cap_cmim w=36u l=36u                 $ 2 pF
 
 * ----------------------------------------------------------------------------
 * Colpitts pair
 * ----------------------------------------------------------------------------
-xq1      vcr      TP       ep       VSS   npn13G2 Nx=10         $ 4 mA, 0.4 mA an emitter, fT 234 GHz (npn13G2 table, tt 27 C, 0.45 mA)
-xq2      vcr      TN       en       VSS   npn13G2 Nx=10
+xq1      vcr      TP       ep       VSS   npn13G2 Nx=10 selft={hbt_selft}         $ 4 mA, 0.4 mA an emitter, fT 234 GHz (npn13G2 table, tt 27 C, 0.45 mA)
+xq2      vcr      TN       en       VSS   npn13G2 Nx=10 selft={hbt_selft}
 
 * feedback
 xc1p     TP       ep       cap_cmim w=11.9u l=11.9u             $ C1 215 fF
@@ -60,9 +60,9 @@ xlcp     ep       tail     inductor_q l=2n q=15 f0=38.4g       $ 480 ohm at 38.4
 xlcn     en       tail     inductor_q l=2n q=15 f0=38.4g
 * Two 8-emitter devices, not one device with m=16: the kit's thermal
 * network is not multiplied with m, so m would heat one device sixteen-fold.
-xqt1     tail     BT       tdeg1    VSS   npn13G2 Nx=8          $ 4 mA
+xqt1     tail     BT       tdeg1    VSS   npn13G2 Nx=8 selft={hbt_selft}          $ 4 mA
 xrt1     tdeg1    VSS      VSS      rppd w=1u l=1u m=8
-xqt2     tail     BT       tdeg2    VSS   npn13G2 Nx=8          $ 4 mA
+xqt2     tail     BT       tdeg2    VSS   npn13G2 Nx=8 selft={hbt_selft}          $ 4 mA
 xrt2     tdeg2    VSS      VSS      rppd w=1u l=1u m=8
 
 .ends vco_core
