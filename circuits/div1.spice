@@ -1,0 +1,70 @@
+* ============================================================================
+* div1.spice  CML master-slave divider by two, 34 to 42 GHz
+* ============================================================================
+
+.subckt div1 VCC VSS BS CKP CKN IP IN QP QN
+
+* ----------------------------------------------------------------------------
+* Clock level shift
+* ----------------------------------------------------------------------------
+* followers
+xqfp     VCC      CKP      clkp     VSS   npn13G2 Nx=1 selft={hbt_selft}          $ 1 mA, fT 302 GHz (npn13G2 table, tt 27 C, 1 mA)
+xqfn     VCC      CKN      clkn     VSS   npn13G2 Nx=1 selft={hbt_selft}
+
+* The rppd drop holds the follower tails under 1.6 V Vce at 3.6 V.
+xrfp     clkp     fcolp    VSS      rppd w=1u l=2.4u            $ 0.7 V at 1 mA
+xrfn     clkn     fcoln    VSS      rppd w=1u l=2.4u
+
+* follower tails, 2 units each
+xqftp    fcolp    BS       fdegp    VSS   npn13G2 Nx=2 selft={hbt_selft}
+xrftp    fdegp    VSS      VSS      rppd w=1u l=1u m=2
+xqftn    fcoln    BS       fdegn    VSS   npn13G2 Nx=2 selft={hbt_selft}
+xrftn    fdegn    VSS      VSS      rppd w=1u l=1u m=2
+
+* ----------------------------------------------------------------------------
+* Master latch, transparent while CKP is high
+* ----------------------------------------------------------------------------
+* loads
+xrmp     VCC      IP       VSS      rsil w=2u l=31.5u           $ 112 ohm, 0.45 V at 4 mA
+xrmn     VCC      IN       VSS      rsil w=2u l=31.5u
+
+* sense pair, data from the slave crossed
+xqmsp    IN       QN       msense   VSS   npn13G2 Nx=1 selft={hbt_selft}          $ 4 mA, fT 312 GHz (npn13G2 table, tt 27 C, 4.3 mA)
+xqmsn    IP       QP       msense   VSS   npn13G2 Nx=1 selft={hbt_selft}
+
+* hold pair
+xqmhp    IN       IP       mhold    VSS   npn13G2 Nx=1 selft={hbt_selft}
+xqmhn    IP       IN       mhold    VSS   npn13G2 Nx=1 selft={hbt_selft}
+
+* clock pair
+xqmcp    msense   clkp     mtail    VSS   npn13G2 Nx=2 selft={hbt_selft}          $ 2 mA per emitter, fT 340 GHz (npn13G2 table, tt 27 C, 1.9 mA)
+xqmcn    mhold    clkn     mtail    VSS   npn13G2 Nx=2 selft={hbt_selft}
+
+* tail, 8 units
+xqmt     mtail    BS       mdeg     VSS   npn13G2 Nx=8 selft={hbt_selft}
+xrmt     mdeg     VSS      VSS      rppd w=1u l=1u m=8
+
+* ----------------------------------------------------------------------------
+* Slave latch, transparent while CKN is high
+* ----------------------------------------------------------------------------
+* loads
+xrsp     VCC      QP       VSS      rsil w=2u l=31.5u           $ 112 ohm, 0.45 V at 4 mA
+xrsn     VCC      QN       VSS      rsil w=2u l=31.5u
+
+* sense pair, data from the master
+xqssp    QN       IP       ssense   VSS   npn13G2 Nx=1 selft={hbt_selft}
+xqssn    QP       IN       ssense   VSS   npn13G2 Nx=1 selft={hbt_selft}
+
+* hold pair
+xqshp    QN       QP       shold    VSS   npn13G2 Nx=1 selft={hbt_selft}
+xqshn    QP       QN       shold    VSS   npn13G2 Nx=1 selft={hbt_selft}
+
+* clock pair
+xqscp    ssense   clkn     stail    VSS   npn13G2 Nx=2 selft={hbt_selft}
+xqscn    shold    clkp     stail    VSS   npn13G2 Nx=2 selft={hbt_selft}
+
+* tail, 8 units
+xqst     stail    BS       sdeg     VSS   npn13G2 Nx=8 selft={hbt_selft}
+xrst     sdeg     VSS      VSS      rppd w=1u l=1u m=8
+
+.ends div1

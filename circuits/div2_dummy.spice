@@ -1,0 +1,57 @@
+* ============================================================================
+* div2_dummy.spice  copy of the div2 clock input for DIV1 Q
+* ============================================================================
+
+.subckt div2_dummy VCC VSS BS CKP CKN
+
+* ----------------------------------------------------------------------------
+* Clock level shift, as in div2
+* ----------------------------------------------------------------------------
+* followers
+xqfp1    VCC      CKP      clkp     VSS   npn13G2 Nx=1 selft={hbt_selft}          $ 0.5 mA each, as div2
+xqfp2    VCC      CKP      clkp     VSS   npn13G2 Nx=1 selft={hbt_selft}
+xqfn1    VCC      CKN      clkn     VSS   npn13G2 Nx=1 selft={hbt_selft}
+xqfn2    VCC      CKN      clkn     VSS   npn13G2 Nx=1 selft={hbt_selft}
+
+* tail drop
+xrfp     clkp     fcolp    VSS      rppd w=1u l=2.4u
+xrfn     clkn     fcoln    VSS      rppd w=1u l=2.4u
+
+* follower tails, 2 units a side
+xqftp1   fcolp    BS       fdegp1   VSS   npn13G2 Nx=1 selft={hbt_selft}
+xrftp1   fdegp1   VSS      VSS      rppd w=1u l=1u
+xqftp2   fcolp    BS       fdegp2   VSS   npn13G2 Nx=1 selft={hbt_selft}
+xrftp2   fdegp2   VSS      VSS      rppd w=1u l=1u
+xqftn1   fcoln    BS       fdegn1   VSS   npn13G2 Nx=1 selft={hbt_selft}
+xrftn1   fdegn1   VSS      VSS      rppd w=1u l=1u
+xqftn2   fcoln    BS       fdegn2   VSS   npn13G2 Nx=1 selft={hbt_selft}
+xrftn2   fdegn2   VSS      VSS      rppd w=1u l=1u
+
+* ----------------------------------------------------------------------------
+* Clock pair copy
+* ----------------------------------------------------------------------------
+* Each follower drives four instances, as it does in div2, but all eight
+* share one tail of half the current of div2's two clock pairs. That holds
+* the systematic LO1 I/Q error under 0.5 degree for 2 mA less.
+
+* collector level, one Vbe under VCC
+xqcol    VCC      VCC      rcol     VSS   npn13G2 Nx=1 selft={hbt_selft}
+
+* clock pair instances
+xqrp1    rcol     clkp     rtail    VSS   npn13G2 Nx=1 selft={hbt_selft}
+xqrp2    rcol     clkp     rtail    VSS   npn13G2 Nx=1 selft={hbt_selft}
+xqrp3    rcol     clkp     rtail    VSS   npn13G2 Nx=1 selft={hbt_selft}
+xqrp4    rcol     clkp     rtail    VSS   npn13G2 Nx=1 selft={hbt_selft}
+xqrn1    rcol     clkn     rtail    VSS   npn13G2 Nx=1 selft={hbt_selft}
+xqrn2    rcol     clkn     rtail    VSS   npn13G2 Nx=1 selft={hbt_selft}
+xqrn3    rcol     clkn     rtail    VSS   npn13G2 Nx=1 selft={hbt_selft}
+xqrn4    rcol     clkn     rtail    VSS   npn13G2 Nx=1 selft={hbt_selft}
+
+* The rppd takes 0.16 V off the tail, whose Vce would reach 1.57 V at 3.6 V.
+xrrc     rtail    rcoll    VSS      rppd w=1u l=1u m=4
+
+* tail, 4 units
+xqrt     rcoll    BS       rdeg     VSS   npn13G2 Nx=4 selft={hbt_selft}
+xrrt     rdeg     VSS      VSS      rppd w=1u l=1u m=4
+
+.ends div2_dummy

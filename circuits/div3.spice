@@ -1,0 +1,101 @@
+* ============================================================================
+* div3.spice  gated CML divider by two with RC low-pass output
+* ============================================================================
+
+.subckt div3 VCC VSS BS D3EN D3ENB CKP CKN OP ON
+
+* ----------------------------------------------------------------------------
+* Bias gate
+* ----------------------------------------------------------------------------
+* The tails sit on a local copy of BS. Off, it is clamped to VSS and the
+* divider draws nothing. On, BS carries only the tail base currents.
+xmpass   bslocal  D3EN     BS       VSS   sg13_hv_nmos w=4u l=0.45u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u    $ under 6 mV drop at 85 C
+xmclamp  bslocal  D3ENB    VSS      VSS   sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+
+* ----------------------------------------------------------------------------
+* Clock level shift
+* ----------------------------------------------------------------------------
+* followers
+xqfp     VCC      CKP      clkp     VSS   npn13G2 Nx=1 selft={hbt_selft}          $ 0.5 mA, fT 242 GHz (npn13G2 table, tt 27 C, 0.5 mA)
+xqfn     VCC      CKN      clkn     VSS   npn13G2 Nx=1 selft={hbt_selft}
+
+* The rppd drop holds the follower tails under 1.6 V Vce at 3.6 V.
+xrfp     clkp     fcolp    VSS      rppd w=1u l=5u              $ 0.7 V at 0.5 mA
+xrfn     clkn     fcoln    VSS      rppd w=1u l=5u
+
+* follower tails, 1 unit each
+xqftp    fcolp    bslocal  fdegp    VSS   npn13G2 Nx=1 selft={hbt_selft}
+xrftp    fdegp    VSS      VSS      rppd w=1u l=1u
+xqftn    fcoln    bslocal  fdegn    VSS   npn13G2 Nx=1 selft={hbt_selft}
+xrftn    fdegn    VSS      VSS      rppd w=1u l=1u
+
+* ----------------------------------------------------------------------------
+* Master latch, transparent while CKP is high
+* ----------------------------------------------------------------------------
+* loads
+xrmp     VCC      masterp  VSS      rsil w=1u l=39u             $ 280 ohm, 0.42 V at 1.5 mA
+xrmn     VCC      mastern  VSS      rsil w=1u l=39u
+
+* The capacitors put the master's pole near 4 GHz. Its output then nears
+* a triangle, with a third harmonic of about 0.17 instead of 0.33.
+xcmp     masterp  VSS      cap_cmim w=9u l=9u                   $ 122 fF
+xcmn     mastern  VSS      cap_cmim w=9u l=9u
+
+* sense pair, data from the slave crossed
+xqmsp    mastern  slaven   msense   VSS   npn13G2 Nx=1 selft={hbt_selft}          $ 1.5 mA, fT 328 GHz (npn13G2 table, tt 27 C, 1.5 mA)
+xqmsn    masterp  slavep   msense   VSS   npn13G2 Nx=1 selft={hbt_selft}
+
+* hold pair
+xqmhp    mastern  masterp  mhold    VSS   npn13G2 Nx=1 selft={hbt_selft}
+xqmhn    masterp  mastern  mhold    VSS   npn13G2 Nx=1 selft={hbt_selft}
+
+* clock pair
+xqmcp    msense   clkp     mtail    VSS   npn13G2 Nx=1 selft={hbt_selft}
+xqmcn    mhold    clkn     mtail    VSS   npn13G2 Nx=1 selft={hbt_selft}
+
+* tail, 3 units
+xqmt     mtail    bslocal  mdeg     VSS   npn13G2 Nx=3 selft={hbt_selft}
+xrmt     mdeg     VSS      VSS      rppd w=1u l=1u m=3
+
+* ----------------------------------------------------------------------------
+* Slave latch, transparent while CKN is high
+* ----------------------------------------------------------------------------
+* It drives only the master's sense pair, so it runs on one unit.
+
+* loads
+xrsp     VCC      slavep   VSS      rsil w=1u l=107u            $ 757 ohm, 0.38 V at 0.5 mA
+xrsn     VCC      slaven   VSS      rsil w=1u l=107u
+
+* sense pair, data from the master
+xqssp    slaven   masterp  ssense   VSS   npn13G2 Nx=1 selft={hbt_selft}
+xqssn    slavep   mastern  ssense   VSS   npn13G2 Nx=1 selft={hbt_selft}
+
+* hold pair
+xqshp    slaven   slavep   shold    VSS   npn13G2 Nx=1 selft={hbt_selft}
+xqshn    slavep   slaven   shold    VSS   npn13G2 Nx=1 selft={hbt_selft}
+
+* clock pair
+xqscp    ssense   clkn     stail    VSS   npn13G2 Nx=1 selft={hbt_selft}
+xqscn    shold    clkp     stail    VSS   npn13G2 Nx=1 selft={hbt_selft}
+
+* tail, 1 unit
+xqst     stail    bslocal  sdeg     VSS   npn13G2 Nx=1 selft={hbt_selft}
+xrst     sdeg     VSS      VSS      rppd w=1u l=1u
+
+* ----------------------------------------------------------------------------
+* Output low-pass
+* ----------------------------------------------------------------------------
+* The last capacitor is the load, the two mixer inputs and 150 um of wire
+* (about 60 fF), so the second section sits near 7.8 GHz.
+
+* first section
+xrap     masterp  midp     VSS      rppd w=1u l=1u              $ 327 ohm
+xran     mastern  midn     VSS      rppd w=1u l=1u
+xcap     midp     VSS      cap_cmim w=4u l=4u                   $ 24 fF
+xcan     midn     VSS      cap_cmim w=4u l=4u
+
+* second section
+xrbp     midp     OP       VSS      rppd w=1u l=1u
+xrbn     midn     ON       VSS      rppd w=1u l=1u
+
+.ends div3
