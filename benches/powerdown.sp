@@ -4,6 +4,9 @@ powerdown  whole macro in power-down with the clock running
 * ============================================================================
 * PD stays high, CLK runs at 100 MHz, IREF is applied from its own supply
 * and VTUNE sits at 1.2 V. The current is averaged over the last 30 ns.
+* The sequencer runs here as RTL in co-simulation, which draws nothing, so
+* the figure is the macro's less the sequencer's gates, and is printed
+* under its own name rather than as the row's i_total_ua.
 
 .include ../circuits/atrium_lo.spice
 .param band=1 vddl=1.2
@@ -45,9 +48,9 @@ meas tran iddl_avg avg i(vddl_source) from=20n to=50n
 meas tran iref_pin_v avg v(iref) from=20n to=50n
 let i_vcc_ua = -icc_avg*1e6
 let i_vddl_ua = -iddl_avg*1e6
-let i_total_ua = i_vcc_ua + i_vddl_ua
+let i_without_sequencer_ua = i_vcc_ua + i_vddl_ua
 echo i_vcc_ua = $&i_vcc_ua
 echo i_vddl_ua = $&i_vddl_ua
-echo i_total_ua = $&i_total_ua
+echo i_without_sequencer_ua = $&i_without_sequencer_ua
 .endc
 .end

@@ -21,10 +21,11 @@ cpin         iref   0      0.5p
 * ----------------------------------------------------------------------------
 * Tune, coarse code and logic pins
 * ----------------------------------------------------------------------------
-vtune_source vtsrc  0      0.6
+* code 1 and the tune voltage at which it reaches 38.4 GHz at tt
+vtune_source vtsrc  0      0.535
 rtune        vtsrc  vtune  1k
-vcoarse0     c0src  0      0
-vcoarse1     c1src  0      {vddl}
+vcoarse0     c0src  0      {vddl}
+vcoarse1     c1src  0      0
 rcoarse0     c0src  coarse0 1k
 rcoarse1     c1src  coarse1 1k
 vclk         clk    0      pulse(0 {vddl} 2n 100p 100p 4.9n 10n)
@@ -55,6 +56,7 @@ save v(lo2_ip) v(lo2_in) v(lo2_qp) v(lo2_qn) v(lo1_ip) v(lo1_in) v(lo1_qp) v(lo1
 + v(xdut.xchain.d1ip) v(xdut.xchain.d1in) v(xdut.xchain.d2ip) v(xdut.xchain.d2in)
 + v(xdut.xchain.d3p) v(xdut.xchain.d3n) v(xdut.xchain.mip) v(xdut.xchain.min)
 run
+rusage totaltime
 write wakeup.raw
 .endc
 .end

@@ -41,3 +41,118 @@ helper's emitter. The compensation capacitor at that collector went from
 78 degrees at tt and 78 to 81 degrees over the four corners. The line still
 settles within 1% 6.4 ns after release at tt (bias testbench with 20 units
 on each line).
+
+1.4 Tails copied with m
+-----------------------
+
+The first cuts of every block wrote multi-unit tails as one npn13G2 with
+m. For the reason in 1.2 this overheated them, by 19 K in a 3.5 mA DIV1
+tail. Every tail is now one device with as many emitters as units (Nx),
+whose thermal resistance the kit scales with Nx, beside its rppd with m.
+The 16-unit VCO tail is two devices of eight emitters.
+
+1.5 Operating points that fail at zero current
+----------------------------------------------
+
+The power-down bench failed to find an operating point at ff and 85 C,
+with PD high or low, while the same deck converged at tt. The kit's HBT
+self-heating network stalls where a device carries no current. Every
+npn13G2 instance therefore takes selft from the parameter hbt_selft
+(circuits/simulation.spice), which is 1 in every bench but the power-down
+bench, in which no HBT conducts. With it at 0 the bench converges and
+reads 0.094 uA at ff, 85 C (powerdown bench, schematic, sequencer in
+co-simulation). That figure is not yet the row's, as signoff/pending says.
+
+2 VCO
+=====
+
+2.1 Base bias squegging
+-----------------------
+
+With the Colpitts bases fed through 4 kohm resistors the bias wobbled at
+1.4 to 2 GHz, because a follower fed from kilohms looks inductive. The
+bases are now fed through 2 nH chokes from a decoupled follower, with a
+100 ohm rppd that damps the common mode only.
+
+2.2 Upper transformer mode
+--------------------------
+
+The transformer's second mode (74 to 86 GHz) had a start-up ratio of up to
+4.4 at ff and started first in transient. A 30 pH return in series with C2
+makes the core lossy above 70 GHz, which brings that mode's ratio to at
+most 0.40 and raises the main mode's margin by about 10%.
+
+2.3 Varactor stress and coarse loss
+-----------------------------------
+
+An NMOS varactor needed its gate near 0.95 V, so its gate-to-body voltage
+passed 1.2 V unless its tap fell below 0.25 of the secondary, which took
+the start-up ratio under 2. The varactor is now an sg13_lv PMOS biased
+from a PMOS diode of its own length. Each coarse step of 2.4% cost 0.5 to
+0.9 mS of tank loss, so the varactor carries most of the range and the
+coarse steps are about 0.23 GHz. The VCO oscillates 3 to 7% below its
+small-signal resonance, so the frequency plan is set from transient runs.
+
+3 Dividers
+==========
+
+3.1 DIV3 third harmonic
+-----------------------
+
+One RC section near 7 GHz at DIV3's output left a third harmonic of 0.13,
+because the latch output alone carries about 0.33. 122 fF on the master
+outputs and two RC sections bring it to 0.070 at tt (divider chain bench).
+
+3.2 DIV2 clock duty cycle
+-------------------------
+
+DIV2's I/Q error over 30 mismatch samples had a sigma of 2.2 degrees with
+one 0.5 mA follower on each clock side, which slew-limited, so their offset
+set the clock's duty cycle. Two 1 mA followers a side bring sigma to 1.05
+to 1.26 degrees, still about twice the 3-sigma budget of 1.6 degrees. AC
+coupling of the clock or a duty-cycle trim is left to try.
+
+4 Mixer and buffers
+===================
+
+4.1 lo2_buffer swing
+--------------------
+
+The first lo2_buffer gave 172 mVpp at the pins. Its high-impedance RC
+sections were divided down by the pair's input capacitance. Low-impedance
+sections, which together with a 3 kohm mixer rppd set the loaded Q, and
+degeneration cut from 300 to 86 ohm fixed it. A two-stage buffer gave more
+swing but raised the pin image to -21.6 dBc at tt.
+
+4.2 Upper-band systematic quadrature
+------------------------------------
+
+The spectrum bench at tt reads 0.02 degree of systematic quadrature error
+in the lower band but 3.7 degrees in the upper band. The third harmonic of
+the 4.8 GHz drive (0.095 at the transconductors in that run) mixes with the
+quad's third LO harmonic onto 14.4 GHz with opposite signs in I and Q, and
+the error grows with DIV3's delay. The mixer alone, with a pure 4.8 GHz
+drive, gives 0.03 degree. The quad_error row stays open until that
+harmonic is brought down by an order of magnitude.
+
+5 Benches
+=========
+
+5.1 Singular operating points of the chain
+------------------------------------------
+
+The spectrum bench first started with the latches powered and the clock
+balanced. That operating point is symmetric and singular, and 8 of 30
+mismatch samples failed to converge. The bench now starts in power-down
+and raises EN at 0.1 ns, with rshunt of 10 Gohm and gmin of 0.1 nS to tie
+down the nodes that power-down leaves floating.
+
+5.2 CPU time of the wake-up run
+-------------------------------
+
+The first whole-macro wake-up run at tt took 26 s of CPU a simulated
+nanosecond at reltol 1e-4 and a 1 ps step, which made a 95 ns run about an
+hour. reltol 1e-3 with a 3 ps step gave the same VCO frequency within
+0.5% over the first 12 ns and cut the time to 8 s a nanosecond. The
+spectrum bench keeps a 1 ps step, and reads the same image and phase
+within 0.1 dB and 0.1 degree as with 0.5 ps and reltol 1e-4.
