@@ -69,7 +69,7 @@ def write(folder):
     folder = Path(folder)
     wakeup = TANK_PAIRS | prefixed(CHAIN_PAIRS, "xdut.xchain")
     (folder / "noise_wakeup.inc").write_text(sources(wakeup, 5e-9, 15e-9, 1))
-    (folder / "noise_chain.inc").write_text(sources(prefixed(CHAIN_PAIRS, "xchain"), 0.0, 1e-9, 2))
+    (folder / "noise_chain.inc").write_text(sources(prefixed(CHAIN_PAIRS, "xchain"), 0.5e-9, 3.5e-9, 2))
 
 
 if __name__ == "__main__":

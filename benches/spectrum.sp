@@ -3,7 +3,9 @@ spectrum  divider-mixer chain from a 38.4 GHz source, LO2 image and quadrature
 * spectrum.sp  LO2 image and quadrature of the divider-mixer chain
 * ============================================================================
 * The chain runs from a sine source in place of the VCO buffer, with the
-* real bias block. The FFT covers the last 10 periods of 4.8 GHz.
+* real bias block. EN rises at 0.1 ns, because an operating point with the
+* latches powered and the clock balanced is singular and often fails to
+* converge. The FFT covers the last 10 periods of 4.8 GHz.
 
 .include ../circuits/atrium_lo.spice
 .include noise_chain.inc
@@ -15,8 +17,8 @@ spectrum  divider-mixer chain from a 38.4 GHz source, LO2 image and quadrature
 vcc_source  vcc    0     {vdd}
 iref_source 0      iref  100u
 cpin        iref   0     0.5p
-ven         en_s   0     {vdd}
-venb        enb_s  0     0
+ven         en_s   0     pwl(0 0 0.1n 0 0.15n {vdd})
+venb        enb_s  0     pwl(0 {vdd} 0.1n {vdd} 0.15n 0)
 vd3         d3_s   0     {vdd*band}
 vd3b        d3b_s  0     {vdd*(1-band)}
 ren         en_s   en    1k
@@ -51,8 +53,8 @@ cl6 lo2_in 0 50f
 cl7 lo2_qp 0 50f
 cl8 lo2_qn 0 50f
 
-.options gmin=1e-10
-.tran 1p 4n 0 1p
+.options rshunt=1e10 gmin=1e-10
+.tran 1p 8n 0 1p
 .control
 save v(lo2_ip) v(lo2_in) v(lo2_qp) v(lo2_qn) v(lo1_ip) v(lo1_in) v(lo1_qp) v(lo1_qn)
 + v(xchain.d3p) v(xchain.d3n) v(xchain.mip) v(xchain.min) v(xchain.mqp) v(xchain.mqn)
