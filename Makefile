@@ -38,8 +38,7 @@ test: rtl
 	$(PYTHON) -m pytest -q tests
 
 signoff: rtl
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
-	echo; echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: test signoff
 

@@ -156,3 +156,20 @@ hour. reltol 1e-3 with a 3 ps step gave the same VCO frequency within
 0.5% over the first 12 ns and cut the time to 8 s a nanosecond. The
 spectrum bench keeps a 1 ps step, and reads the same image and phase
 within 0.1 dB and 0.1 degree as with 0.5 ps and reltol 1e-4.
+
+A 95 ns run at tt with self-heating on was stopped after 67 CPU-minutes,
+before its end, so one run takes longer than that. Self-heating off saves
+about a quarter (12 ns of the same deck, 128 s against 165 s), but the
+bench keeps it on, because the VCO's thermal settling belongs to the
+wake-up time.
+
+5.3 Time step failure at ss_cold
+--------------------------------
+
+Both wake-up runs at ss_cold stop 1.6 ns after release with a time step
+too small in the tail of the VCO's bias follower, while the bias line
+rises from zero at -40 C. Self-heating off does not help. In a 9 ns copy
+of the run, trapezoidal integration at reltol 1e-3 and gear at reltol 1e-4
+both pass that point, in 87 s and 178 s. The bench has not been switched,
+because neither setting has been run over the whole 95 ns at every corner,
+and the ss_cold rows of the wake-up bench stay open.

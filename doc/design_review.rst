@@ -49,7 +49,7 @@ covers the finding, and says where that run has not been made yet.
      - A BAND edge in the 20 ns before READY's edge lets READY rise over an LO2 that is changing band.
      - major
      - BAND is held in a latch that closes at release. Any later difference goes through the ordered sequence, and READY rises only when none is pending.
-     - The sequencer's self-checking bench and its planted fault, not built yet.
+     - seq_bench, the sequencer's self-checking bench, which sweeps a BAND edge across two clocks either side of READY's edge, and its planted fault (DIV3 stopped early).
    * - R7
      - A degenerated diode with a beta helper puts IREF at 1.72 V, not 0.9 V, and a discharged pin needs 19 ns per pF to recover.
      - major
@@ -99,10 +99,10 @@ in the same form.
    * - S1
      - Upper band, tt, third harmonic 0.07 at the transconductors: the quads' third harmonic mixes with it onto 14.4 GHz with opposite signs in I and Q, giving up to 2.7 degrees of systematic quadrature error, depending on DIV3's delay.
      - major
-     - To be settled by the spectrum bench's systematic error. The term is added to the quadrature budget.
-     - Systematic quadrature error printed by the spectrum bench in both bands.
+     - Held: the spectrum bench reads 3.7 degrees of systematic error in the upper band at tt and 0.02 degree in the lower band. The third harmonic at the transconductors must fall by an order of magnitude, which is not done yet.
+     - quad_error, open in signoff/pending, and the systematic error printed by the spectrum bench in both bands.
    * - S2
      - No bench changes band on the running transistor circuit, so a late DIV3 start or a wrong READY goes unseen.
      - major
-     - A whole-macro run that changes BAND both ways, with seeded noise restarted when DIV3 is enabled.
-     - Not built yet, and listed as pending.
+     - A whole-macro run that changes BAND both ways, with seeded noise restarted when DIV3 is enabled, failing function_corners unless LO2 is valid in the new band when READY rises.
+     - Not built yet, and listed in signoff/pending.

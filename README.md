@@ -24,7 +24,29 @@ ATRIUM-LO is a local-oscillator hard macro for IHP SG13G2 microwave radios. One 
 
 ## Results
 
-RESULTS
+The table below is spec/table.md from one clean-clone run of `.ci/run` at commit 7296327 (2026-12-20). Every figure comes from a schematic simulation. In that run the whole-macro wake-up runs were stopped by hand after 40 minutes. One such run needs more than 67 CPU-minutes, which the bench limit of 80 minutes then in force would have cut, and the limit is now 110 minutes. The wake-up rows therefore stand as not measured. Three of the four spectrum runs of the image row gave values (-23.3 dBc at tt, -21.9 at ss and -24.2 at ss_cold). The ff run found no operating point, so that row stands as not measured too. The quadrature runs that converged gave -0.01 degree of mean error with a sigma of 1.28 degrees in the lower band (21 of 30 samples) and 4.17 degrees with a sigma of 1.75 in the upper band (21 of 30). The verdict of that run was SIGNOFF FAIL, because the wake-up rows and the image row were not measured and not yet listed as open. Open items are in `signoff/pending`.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| LO2 within 0.1% of final frequency and at 90% of final amplitude after power-down release, transistors with the sequencer | at most 60 |  | ns |  |  |  | not measured |
+| Power-down current from VCC and VDDL together, transistors | at most 2 |  | uA |  |  |  | not measured |
+| Active power from VCC and VDDL, upper band, transistors | at most 225 |  | mW |  |  |  | not measured |
+| DIV1 divides every input from 34 to 42 GHz; smallest output swing over that sweep | at least 250 | 617.88 | mVpp | ss_cold | 617.88 | 737.51 | met on the schematic |
+| Tune voltage, in percent of its 0 to 1.2 V range, at which the best coarse code reaches 38.4 GHz | at least 10, at most 90 | 25.85 | % | ss | 25.85 | 59.62 | met on the schematic |
+| Upper-band LO2 image at 4.8 GHz, worse of I and Q, transistors | at most -20 |  | dBc |  |  |  | not measured |
+| LO2 quadrature error, mean and three sigma of a fixed-seed mismatch run, untrimmed, transistors | at least -5, at most 5 |  | deg |  |  |  | not measured |
+| Largest voltage across any two terminals of any sg13_lv device during wake-up and operation | at most 1.32 |  | V |  |  |  | not measured |
+| Whole macro with the sequencer, smallest LO1 and LO2 swing, printed only when every output runs at its ratio and I/Q order | at least 400 |  | mVpp |  |  |  | not measured |
+| Whole macro with the sequencer at every corner, smallest LO1 and LO2 swing | at least 400 |  | mVpp |  |  |  | not measured |
+| VCO small-signal start-up ratio, core negative conductance over tank loss, worst coarse code and tune end | at least 2 | 2.3647 |  | ss | 2.3647 | 2.5902 | met on the schematic |
+| Phase margin of the bias distribution loop with its full load | at least 45 | 77.962 | deg | tt | 77.962 | 80.952 | met on the schematic |
+| Model image spur less the transistor image spur, upper band | at least -3, at most 3 |  | dB |  |  |  | not measured |
+| VCO phase noise at 1 MHz offset, Leeson estimate from .noise | at most -90 |  | dBc/Hz |  |  |  | not measured (stretch) |
+| Self-checking sequencer bench against its reference model, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Icarus reset test, outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Sequencer through the stock OpenROAD flow, routing violations | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup and hold slack at the slow Liberty corner with a 5% derate | at least 0 | 0.801 | ns | tt | 0.801 | 0.801 | met |
+| Worst setup and hold slack at the fast Liberty corner with a 5% derate | at least 0 | 0.22 | ns | tt | 0.22 | 0.22 | met |
 
 ## Tools
 
