@@ -150,18 +150,24 @@ down the nodes that power-down leaves floating.
 5.2 CPU time of the wake-up run
 -------------------------------
 
-The first whole-macro wake-up run at tt took 26 s of CPU a simulated
-nanosecond at reltol 1e-4 and a 1 ps step, which made a 95 ns run about an
-hour. reltol 1e-3 with a 3 ps step gave the same VCO frequency within
-0.5% over the first 12 ns and cut the time to 8 s a nanosecond. The
-spectrum bench keeps a 1 ps step, and reads the same image and phase
+One wake-up run was budgeted at 12 CPU-minutes. The first
+whole-macro run at tt took 26 s of CPU a simulated nanosecond at reltol
+1e-4 and a 1 ps step. reltol 1e-3 with a 3 ps step gave the same VCO
+frequency within 0.5% over the first 12 ns and cut that stretch to 8 s a
+nanosecond, but the running chain costs more: a 95 ns run at tt was
+stopped after 67 CPU-minutes, before its end. No wake-up run at ss has
+finished, so the timed ss run of the review is still to be made. In the
+first clean-clone CI run the six wake-up runs at tt, ss and ff had used
+about 35 CPU-minutes each after 40 minutes, and they were stopped by hand
+because the bench limit of 80 minutes would have cut them. The limit is
+now 110 minutes, which keeps a whole CI run under its 120 minutes only
+because the eight runs go side by side on eight cores. Self-heating off
+would save about a quarter (12 ns of the same deck, 128 s against 165 s),
+but the bench keeps it on, because the VCO's thermal settling belongs to
+the wake-up time. Not yet tried: a profile of where ngspice spends the
+time, trapezoidal integration over a whole run, and fewer saved nodes.
+The spectrum bench keeps a 1 ps step, and reads the same image and phase
 within 0.1 dB and 0.1 degree as with 0.5 ps and reltol 1e-4.
-
-A 95 ns run at tt with self-heating on was stopped after 67 CPU-minutes,
-before its end, so one run takes longer than that. Self-heating off saves
-about a quarter (12 ns of the same deck, 128 s against 165 s), but the
-bench keeps it on, because the VCO's thermal settling belongs to the
-wake-up time.
 
 5.3 Time step failure at ss_cold
 --------------------------------

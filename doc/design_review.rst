@@ -34,7 +34,7 @@ covers the finding, and says where that run has not been made yet.
      - Upper band, tt: DIV3's clock pairs load DIV2 I alone, moving its edges by about 1.3 ps, 4.6 degrees at 9.6 GHz.
      - blocker
      - div3_dummy on DIV2 Q, biased and gated as DIV3, and a copied route.
-     - quad_error in both bands, and the systematic error printed by the spectrum bench without mismatch.
+     - quad_error in both bands, and the systematic error printed by the spectrum bench without mismatch: 0.02 degree in the lower band and 3.7 degrees in the upper band at tt, where S1 holds.
    * - R4
      - ss with loaded Q 4: the LC centre falls to 13.7 GHz and the RC corner to 5.7 GHz, and a CML latch output carries a third harmonic of 0.26. Total -20.0 dBc.
      - major
@@ -64,7 +64,7 @@ covers the finding, and says where that run has not been made yet.
      - The CPU table left out the planted faults and the drawn DIV1, and the 12 minutes of a wakeup run were a guess.
      - major
      - Every configuration and fault is in the table, and one wakeup run at ss is timed.
-     - The timed ss wakeup run in the design notes, and the wall time of the CI run.
+     - The timed ss wakeup run, not yet made because no 95 ns wakeup run has finished (the design notes give the CPU time seen so far), and the wall time of the CI run.
    * - R10
      - ss_cold: lv switches at the secondary's 0.6 V get too little drive, and a short varactor steps at the ends of the VTUNE window.
      - blocker
