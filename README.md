@@ -59,7 +59,7 @@ On a fresh machine, each command below does its own set-up.
 | Command | What it does |
 |---|---|
 | `bash .ci/run` | installs the packages, builds the sequencer, runs the tests and `signoff run` on every configuration, and prints the open items |
-| `make main` | runs the whole-macro wake-up at the typical corner in the upper band, prints its figures and writes `doc/figures/wakeup_lo2.png` |
+| `make main` | runs the whole-macro wake-up at the typical corner in the upper band (more than an hour on one core), prints its figures and writes `doc/figures/wakeup_lo2.png` |
 
 `make check` is the test command that `.ci/run` calls once the packages are in place.
 
@@ -70,6 +70,8 @@ On a fresh machine, each command below does its own set-up.
 | circuits/ | one subcircuit a file, and atrium_lo.spice, the top level |
 | benches/ | ngspice decks and command benches |
 | rtl/ | the sequencer and its co-simulation wrapper |
+| tb/ | the sequencer's self-checking bench, reference model and reset test |
+| flow/ | the sequencer's OpenROAD flow configuration, constraints and script |
 | atrium_lo/ | Python package: raw-file reader, measurements, sizing tables, bench figures, plots |
 | tables/ | generated gm/Ic and gm/Id tables (`make tables`) |
 | tests/ | pytest tests and their inputs |
