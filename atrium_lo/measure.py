@@ -79,10 +79,11 @@ def tones(t, v, base, periods, stop, frequencies, points_per_period=256):
     """Complex amplitudes of tones at multiples of base, over a whole number of its periods ending at stop."""
     length = periods / base
     start = stop - length
-    t, v = _window(t, v, start - 2e-12, stop)
+    # ngspice's last point can lie a rounding step past the requested end
+    t, v = _window(t, v, start - 2e-12, stop + 1e-12)
     if t[0] > start + 1e-13:
         raise MeasureError(f"the waveform starts at {t[0]:.4g} s, after the FFT window's start {start:.4g} s")
-    if t[-1] < stop - 1e-13:
+    if t[-1] < stop - 1e-12:
         raise MeasureError(f"the waveform ends at {t[-1]:.4g} s, before the FFT window's end {stop:.4g} s")
     count = periods * points_per_period
     grid = start + np.arange(count) * (length / count)

@@ -160,7 +160,7 @@ finished, so the timed ss run of the review is still to be made. In the
 first clean-clone CI run the six wake-up runs at tt, ss and ff had used
 about 35 CPU-minutes each after 40 minutes, and they were stopped by hand
 because the bench limit of 80 minutes would have cut them. The limit is
-now 110 minutes, which keeps a whole CI run under its 120 minutes only
+now 105 minutes, which keeps a whole CI run under its 120 minutes only
 because the eight runs go side by side on eight cores. Self-heating off
 would save about a quarter (12 ns of the same deck, 128 s against 165 s),
 but the bench keeps it on, because the VCO's thermal settling belongs to
@@ -179,3 +179,17 @@ of the run, trapezoidal integration at reltol 1e-3 and gear at reltol 1e-4
 both pass that point, in 87 s and 178 s. The bench has not been switched,
 because neither setting has been run over the whole 95 ns at every corner,
 and the ss_cold rows of the wake-up bench stay open.
+
+5.4 READY too early in co-simulation
+------------------------------------
+
+In a 45 ns copy of the wake-up run at ss in the lower band, READY rose
+22 ns after release instead of 50 to 60 ns. A digital-only deck with the
+same compiled sequencer shows the cause: with a 0.1 ns analog step READY
+rises 52 ns after release, and with a 10 ps or 1 ps step 22 ns after it.
+The co-simulated sequencer then counts some clock edges more than once,
+most likely when ngspice rejects a time step, because d_cosim cannot step
+Icarus back. The sequencer's own Icarus bench gives the right timing. Until
+this is mended, READY's timing and the band-change order in the
+whole-macro runs are not to be trusted, although the band outputs during
+wake-up follow the band latch and are right.
