@@ -160,7 +160,7 @@ finished, so the timed ss run of the review is still to be made. In the
 first clean-clone CI run the six wake-up runs at tt, ss and ff had used
 about 35 CPU-minutes each after 40 minutes, and they were stopped by hand
 because the bench limit of 80 minutes would have cut them. The limit is
-now 105 minutes, which keeps a whole CI run under its 120 minutes only
+now 100 minutes, which keeps a whole CI run under its 120 minutes only
 because the eight runs go side by side on eight cores. Self-heating off
 would save about a quarter (12 ns of the same deck, 128 s against 165 s),
 but the bench keeps it on, because the VCO's thermal settling belongs to
@@ -193,3 +193,66 @@ Icarus back. The sequencer's own Icarus bench gives the right timing. Until
 this is mended, READY's timing and the band-change order in the
 whole-macro runs are not to be trusted, although the band outputs during
 wake-up follow the band latch and are right.
+
+6 Whole macro
+=============
+
+6.1 Shortened wake-up runs
+--------------------------
+
+No 95 ns wake-up run has finished in a sign-off run yet, so the rows of
+the wake-up bench are open. Copies of the bench's tt and ss decks cut to
+45 ns (40 ns after release), run by hand with ngspice, show the whole
+macro working with the sequencer in co-simulation. Their figures come from
+the schematic, with the final window at 30 to 40 ns after release in place
+of the bench's 80 to 90 ns, so they are indications, not the rows' figures.
+
+The table below gives them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, lower band
+     - tt, upper band
+     - ss, lower band
+   * - VCO (GHz)
+     - 38.20
+     - 38.20
+     - 36.69
+   * - LO1 and LO2 (GHz)
+     - 19.10, 9.549
+     - 19.10, 14.32
+     - 18.35, 9.173
+   * - LO1 and LO2 I/Q phase (deg)
+     - 89.49, 90.01
+     - 89.48, 93.81
+     - 90.07, 90.01
+   * - smallest LO1 and LO2 swing (mVpp)
+     - 700.5, 439.9
+     - 700.9, 545.1
+     - 594.4, 302.9
+   * - LO2 valid after release (ns)
+     - 13.4
+     - 13.5
+     - 14.5
+   * - DIV1, DIV2, DIV3 start after release (ns)
+     - 7.6, 7.8, off
+     - 7.6, 7.7, 7.8
+     - 8.1, 8.2, off
+   * - power (mW)
+     - 157.2
+     - 181.9
+     - 121.6
+   * - largest voltage across an lv device (V)
+     - 1.263
+     - 1.263
+     - 1.274
+   * - IREF pin, power-down and running (V)
+     - 1.842, 1.849
+     - 1.842, 1.851
+     - 1.968, 2.004
+
+The tt runs took 42 CPU-minutes each and the ss run 23, so a whole run at
+tt needs about 90 CPU-minutes. The upper band's 3.8 degrees of I/Q error
+is the systematic error of 4.2 above.
