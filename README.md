@@ -24,7 +24,7 @@ ATRIUM-LO is a local-oscillator hard macro for IHP SG13G2 microwave radios. One 
 
 ## Results
 
-The table below is spec/table.md from one clean-clone run of `.ci/run` at commit 7296327 (2026-12-20). Every figure comes from a schematic simulation. In that run the whole-macro wake-up runs were stopped by hand after 40 minutes. One such run needs more than 67 CPU-minutes, which the bench limit of 80 minutes then in force would have cut, and the limit is now 100 minutes. The wake-up rows therefore stand as not measured. Three of the four spectrum runs of the image row gave values (-23.3 dBc at tt, -21.9 at ss and -24.2 at ss_cold). The ff run found no operating point, so that row stands as not measured too. The quadrature runs that converged gave -0.01 degree of mean error with a sigma of 1.28 degrees in the lower band (21 of 30 samples) and 4.17 degrees with a sigma of 1.75 in the upper band (21 of 30). The verdict of that run was SIGNOFF FAIL, because the wake-up rows and the image row were not measured and not yet listed as open. Open items are in `signoff/pending`.
+The table below is spec/table.md from one clean-clone run of `.ci/run` at commit 7296327 (2026-12-20). Every figure comes from a schematic simulation. In that run the whole-macro wake-up runs were stopped by hand after 40 minutes. One such run at tt needs about 90 CPU-minutes, which the bench limit of 80 minutes then in force would have cut, and the limit is now 100 minutes. The wake-up rows therefore stand as not measured. Three of the four spectrum runs of the image row gave values (-23.3 dBc at tt, -21.9 at ss and -24.2 at ss_cold). The ff run found no operating point, so that row stands as not measured too. The quadrature runs that converged gave -0.01 degree of mean error with a sigma of 1.28 degrees in the lower band (21 of 30 samples) and 4.17 degrees with a sigma of 1.75 in the upper band (21 of 30). The verdict of that run was SIGNOFF FAIL, because the wake-up rows and the image row were not measured and not yet listed as open. Open items are in `signoff/pending`.
 
 Wake-up runs cut to 45 ns and run by hand show the whole macro working at tt with the sequencer in co-simulation: the smallest LO1 and LO2 swing is 439.9 mVpp in the lower band and 545.1 mVpp in the upper band, with every output at its ratio and in I/Q order, 157 and 182 mW, and at most 1.263 V across an lv device. These are schematic figures with a final window of 30 to 40 ns after release, so they are not the rows' figures. doc/design_notes.rst, section 6, gives them in full.
 
