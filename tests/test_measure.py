@@ -128,3 +128,11 @@ def test_fft_window_after_data_fails():
     t, v = sine(14.4e9, stop=3e-9)
     with pytest.raises(measure.MeasureError, match="ends"):
         measure.spur_dbc(t, v, 4.8e9, 14.4e9, 4.8e9, 10, 3.5e-9)
+
+
+def test_fft_window_takes_a_last_point_just_past_its_end():
+    t, v = sine(14.4e9, amplitude=0.3, stop=3e-9)
+    t = np.append(t, 3e-9 + 5e-16)
+    v = np.append(v, 0.3 * np.sin(2 * np.pi * 14.4e9 * t[-1]))
+    amplitude, = np.abs(measure.tones(t, v, 4.8e9, 10, t[-1] - 5e-16, [14.4e9]))
+    assert amplitude == pytest.approx(0.3, rel=1e-3)
