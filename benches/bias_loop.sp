@@ -17,8 +17,8 @@ bias_loop  loop gain of both bias lines by Tian's method
 * ----------------------------------------------------------------------------
 vcc     vcc    0     {vdd}
 vtail   tail   0     1.0
-iref    0      iref  100u
-cpin    iref   0     0.5p
+.include iref_source.inc
+xiref   iref   iref_source
 ven     en     0     {vdd}
 venb    enb    0     0
 

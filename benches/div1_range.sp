@@ -10,8 +10,8 @@ div1_range  DIV1 division and output swing from 34 to 42 GHz
 * Supply, bias and clock
 * ----------------------------------------------------------------------------
 vcc      VCC      0        {vdd}
-iref     0        iref     100u
-cpin     iref     0        0.5p
+.include iref_source.inc
+xiref    iref     iref_source
 ven      en       0        {vdd}
 venb     enb      0        0
 xbias    iref     bt       bt       BS    BS    en   enb  VCC  0    bias

@@ -8,6 +8,7 @@ powerdown  whole macro in power-down with the clock running
 * the figure is the macro's less the sequencer's gates, and is printed
 * under its own name rather than as the row's i_total_ua.
 
+.include iref_source.inc
 .include ../circuits/atrium_lo.spice
 .param band=1 vddl=1.2
 
@@ -17,8 +18,7 @@ powerdown  whole macro in power-down with the clock running
 
 vcc_source   vcc    0      {vdd}
 vddl_source  vddl   0      {vddl}
-iref_source  0      iref   100u
-cpin         iref   0      0.5p
+xiref        iref   iref_source
 vtune_source vtsrc  0      1.2
 rtune        vtsrc  vtune  1k
 vcoarse0     coarse0 0     0

@@ -7,6 +7,7 @@ spectrum  divider-mixer chain from a 38.4 GHz source, LO2 image and quadrature
 * latches powered and the clock balanced is singular and often fails to
 * converge. The FFT covers the last 10 periods of 4.8 GHz.
 
+.include iref_source.inc
 .include ../circuits/atrium_lo.spice
 .include noise_chain.inc
 .param band=1 vddl=1.2
@@ -15,8 +16,7 @@ spectrum  divider-mixer chain from a 38.4 GHz source, LO2 image and quadrature
 * Supplies, reference and controls
 * ----------------------------------------------------------------------------
 vcc_source  vcc    0     {vdd}
-iref_source 0      iref  100u
-cpin        iref   0     0.5p
+xiref       iref  iref_source
 ven         en_s   0     pwl(0 0 0.1n 0 0.15n {vdd})
 venb        enb_s  0     pwl(0 {vdd} 0.1n {vdd} 0.15n 0)
 vd3         d3_s   0     {vdd*band}

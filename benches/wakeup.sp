@@ -5,6 +5,7 @@ wakeup  whole macro with the sequencer, wake-up from power-down release
 * PD is released at 5 ns and the run ends 90 ns later. The VCO tank and the
 * divider latches get seeded noise for the first 15 ns after release.
 
+.include iref_source.inc
 .include ../circuits/atrium_lo.spice
 .include noise_wakeup.inc
 .param band=1 vddl=1.2
@@ -12,11 +13,10 @@ wakeup  whole macro with the sequencer, wake-up from power-down release
 * ----------------------------------------------------------------------------
 * Supplies and reference
 * ----------------------------------------------------------------------------
-* IREF comes from its own 2.3 V compliance supply, apart from VCC.
+* IREF comes from a source of 2.3 V compliance, apart from VCC.
 vcc_source   vcc    0      {vdd}
 vddl_source  vddl   0      {vddl}
-iref_source  0      iref   100u
-cpin         iref   0      0.5p
+xiref        iref   iref_source
 
 * ----------------------------------------------------------------------------
 * Tune, coarse code and logic pins

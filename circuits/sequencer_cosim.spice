@@ -12,7 +12,9 @@
 * Logic
 * ----------------------------------------------------------------------------
 .model seq_rtl  d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer_cosim.vvp"] delay=20p
-.model seq_in   adc_bridge(in_low=0.4 in_high=0.8 rise_delay=20p fall_delay=20p)
+* One threshold at half of VDDL: with two, every edge passes through x and
+* Icarus counts 0 to x and x to 1 as two clock edges at fine analog steps.
+.model seq_in   adc_bridge(in_low=0.6 in_high=0.6 rise_delay=20p fall_delay=20p)
 .model seq_out  dac_bridge(out_low=0 out_high=1.2 t_rise=60p t_fall=50p)
 abits   [BAND PD RST_N CLK] [dband dpd drst dclk] seq_in
 artl    [dband dpd drst dclk] [dready dload dmix ddiv3 den] seq_rtl
