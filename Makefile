@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl tables noise probes test signoff check main clean
+.PHONY: all rtl tables noise test signoff check main clean
 
 all: rtl
 
@@ -28,9 +28,6 @@ tables:
 noise:
 	$(PYTHON) -m atrium_lo.noise benches
 
-probes:
-	$(PYTHON) -m atrium_lo.probes
-
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
@@ -45,13 +42,13 @@ check: test signoff
 # ----------------------------------------------------------------------------
 # Main job: whole-macro wake-up, tt, upper band
 # ----------------------------------------------------------------------------
-WAKEUP_RUN := build/signoff/atrium_lo.sim.wakeup/spec/wakeup/tt_band_1
+WAKEUP_RUN := build/signoff/atrium_lo.sim.wakeup/spec/wakeup/tt_band_1.0
 
 main: rtl
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 	signoff sim signoff/atrium_lo.toml wakeup --corner tt --at band=1
 	mkdir -p doc/figures
-	$(PYTHON) -m atrium_lo.plots wakeup $(WAKEUP_RUN)*/wakeup.raw doc/figures/wakeup_lo2.png
+	$(PYTHON) -m atrium_lo.plots wakeup $(WAKEUP_RUN)/wakeup.raw doc/figures/wakeup_lo2.png
 
 clean:
 	rm -rf build spec

@@ -18,6 +18,7 @@ import numpy as np
 from atrium_lo import measure, raw
 
 RELEASE = 5e-9
+RELEASE_MID = 5.05e-9
 F_VCO_NOMINAL = 38.4e9
 RATIO_TOLERANCE = 0.005
 TRAPEZOID = getattr(np, "trapezoid", None) or np.trapz
@@ -64,6 +65,17 @@ def start_time(t, v, final_swing, share=0.5, cycles=4):
 # ----------------------------------------------------------------------------
 # Wake-up bench
 # ----------------------------------------------------------------------------
+# Vectors that the wakeup bench writes: those read below, and the timing
+# diagram's PD, EN, bias lines and VCO tank.
+WAKEUP_NODES = [
+    "v(lo2_ip)", "v(lo2_in)", "v(lo2_qp)", "v(lo2_qn)", "v(lo1_ip)", "v(lo1_in)", "v(lo1_qp)", "v(lo1_qn)",
+    "v(xdut.vcop)", "v(xdut.vcon)", "v(xdut.tp)", "v(xdut.tn)", "v(vcc)", "v(vddl)", "v(iref)", "v(ready)",
+    "v(pd)", "v(xdut.en)", "v(xdut.bt)", "v(xdut.bs)", "i(vcc_source)", "i(vddl_source)",
+    "v(xdut.xchain.d1ip)", "v(xdut.xchain.d1in)", "v(xdut.xchain.d2ip)", "v(xdut.xchain.d2in)",
+    "v(xdut.xchain.d3p)", "v(xdut.xchain.d3n)", "v(xdut.xchain.mip)", "v(xdut.xchain.min)",
+]
+
+
 def wakeup(plot, band, lv_pairs=()):
     figures = OrderedDict()
     final_start, final_stop = RELEASE + 80e-9, RELEASE + 90e-9
@@ -185,26 +197,12 @@ def spectrum(plot, band):
 # ----------------------------------------------------------------------------
 # Command line, as a bench's post script
 # ----------------------------------------------------------------------------
-def read_pairs(path):
-    pairs = []
-    for line in Path(path).read_text().splitlines():
-        words = line.split()
-        if words and not line.startswith("*"):
-            if len(words) != 2:
-                raise ValueError(f"{path}: a probe line holds two nodes, not '{line}'")
-            pairs.append(tuple(words))
-    return pairs
-
-
 def main(argv):
     bench = argv[1]
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     band = int(float(os.environ.get("SIGNOFF_BAND", argv[2] if len(argv) > 2 else 1)))
     plot = raw.read(folder / f"{bench}.raw")
-    if bench == "wakeup":
-        pairs = read_pairs(Path(__file__).resolve().parent.parent / "benches/lv_probes.txt")
-        figures = wakeup(plot, band, pairs)
-    elif bench == "spectrum":
+    if bench == "spectrum":
         figures = spectrum(plot, band)
     else:
         raise SystemExit(f"no figures for bench {bench}")

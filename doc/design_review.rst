@@ -106,3 +106,83 @@ in the same form.
      - major
      - A whole-macro run that changes BAND both ways, with seeded noise restarted when DIV3 is enabled, failing function_corners unless LO2 is valid in the new band when READY rises.
      - Not built yet, and listed in signoff/pending.
+
+3 Review of the first transistor landing
+========================================
+
+The first whole-chain landing was read as a design would be at a review:
+its netlists and benches, the figures of a clean-clone sign-off run,
+operating points of the running macro at five supply and temperature
+points, and a profile of the wake-up run's CPU time. The table below keeps
+the cases that this project answers. The covering runs are those of the
+sign-off configuration unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Whole-macro wake-up at tt with a 1 ps step: READY rose 22 ns after release, because the bridges into the co-simulated sequencer passed x between two thresholds and Icarus counted each clock edge twice.
+     - blocker
+     - One threshold at half of VDDL on every bridge into the sequencer.
+     - ready_delay_ns printed by the wakeup bench at every corner and band, 50 to 60 ns.
+   * - L2
+     - ss_cold, PD released: the hv NMOS IREF pass switch lost its drive through body effect, and an ideal 100 uA source drove the pin to 6.96 V.
+     - blocker
+     - A pass device that keeps its drive at 3.0 V and -40 C with the pin at 2.0 V, and in every bench an IREF source that cannot lift the pin above 2.3 V (benches/iref_source.inc).
+     - iref_run_v, iref_pd_v and iref_current_ua printed by the wakeup bench at every corner.
+   * - L3
+     - Operating point of the running macro: beta helpers at a Vce of 2.28 to 2.57 V, reference diodes at 1.57 to 1.72 V, and CML tails at 1.55 to 1.58 V at tt with 3.6 V, against a vce_max of 1.6 V.
+     - major
+     - Collectors returned below VCC, cascodes or drops, so that no npn13G2 passes 1.6 V and none whose base hangs on a line passes 1.4 V.
+     - vce_max_v and the largest Vce of each block, printed by the wakeup bench, and the operating points in the design notes.
+   * - L4
+     - One VTUNE and one code at every corner left the VCO at 36.69 GHz at ss, so the chain was judged 4.5% off its frequency.
+     - major
+     - The wakeup bench searches the code and VTUNE for 38.4 GHz with the real bias and loads at its corner, then runs the whole macro there.
+     - code, vtune_v and f_lo2_target_error_pct printed by the wakeup bench.
+   * - L5
+     - Lower band, every corner: a 39 ohm band switch in series with the 332 fF band capacitors left the load at a loaded Q of 2.8 and LO2 at 303 mVpp at ss.
+     - major
+     - A band switch that is small against the capacitor's reactance, with its off capacitance trimmed out of the upper-band capacitance.
+     - function_corners, and the loaded Q of each band printed by the mixer load bench.
+   * - L6
+     - PD high: the VCO core's bases, emitters and tail and lo2_buffer's reference node had no DC path, so each release started from leakage and KLU found the matrix singular.
+     - major
+     - Every node that loses its bias in power-down is clamped or returned to a rail.
+     - quad_error with every sample converging, lo2_image at ff, and the wakeup bench's operating point.
+   * - L8
+     - The landed wakeup deck took 5551 CPU-seconds for 95 ns at tt on an idle core.
+     - major
+     - Trapezoidal integration and the other settings of the design notes, each compared against a fine-step reference run.
+     - The CPU time of the wakeup runs, recorded in the design notes, and the wall time of the CI run.
+   * - L9
+     - Bench limits at twice the measured time let met rows time out on a loaded machine.
+     - minor
+     - Every bench's limit is at least three times its time on an idle core.
+     - The CI run.
+   * - L10
+     - Spectrum bench, upper band: LO2 at 567 mVpp at tt but 263 mVpp at ss.
+     - major
+     - The cause found from each block's swing at ss and mended there (design notes).
+     - function_corners, with each block's swing printed by the wakeup bench.
+   * - M2
+     - The CPU table added up to about 530 CPU-minutes, so CI needs eight cores, and the band-change run fed no row.
+     - blocker on small machines
+     - The band change is a make target whose results are recorded, and CI is stated to need eight cores.
+     - The wall time of the CI run, recorded in the design notes.
+   * - M3
+     - 3.6 V and 85 C, inside the specification's range but at no corner: the constant-swing tails reach about 1.75 V, and the reference diodes sit at two Vbe whatever the supply.
+     - major
+     - The vce_max rule is checked over 3.0 to 3.6 V and -40 to 85 C, and the reference diodes get a collector drop.
+     - Operating points at 3.6 V and 85 C, recorded in the design notes.
+   * - M5
+     - ss_cold, PD high: the power-down IREF path's switch was the same weak hv NMOS, so the pin rose to the source's 2.3 V compliance.
+     - minor
+     - The power-down path's switch is the same kind of device as the new pass device.
+     - iref_pd_v printed by the wakeup bench at ss_cold.

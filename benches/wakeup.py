@@ -1,0 +1,370 @@
+#!/usr/bin/env python3
+# =============================================================================
+# wakeup.py  VCO tune search, then whole-macro wake-up
+# =============================================================================
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from atrium_lo import figures, measure, noise, probes, raw  # noqa: E402
+
+TARGET_HZ = 38.4e9
+VTUNE_FULL = 1.2
+VTUNE_LOW = 0.12
+VTUNE_HIGH = 1.08
+VTUNE_START = 0.6
+TOLERANCE = 2e-4
+SEARCH_RUNS = 8
+CODES = (0, 1, 2, 3)
+START_CODE = 1
+
+# Tune runs start in the running state, so only the VCO's own start-up and
+# the last of its thermal settling are left; the frequency is read late.
+TUNE_STOP = 12e-9
+TUNE_WINDOW = 3e-9
+
+RELEASE = figures.RELEASE
+WAKE_STOP = 95e-9
+VCE_FROM = RELEASE + 20e-9
+
+# Integration settings shared by the tune runs and the whole run, because
+# the method alone moves the VCO frequency by about 0.2%.
+OPTIONS = ".options method=trap reltol=1e-3"
+TMAX = "3p"
+
+STDCELLS = Path(os.environ.get("PDK_ROOT", "/nonexistent"),
+                "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# -----------------------------------------------------------------------------
+# Shared deck parts
+# -----------------------------------------------------------------------------
+def environment():
+    folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+    band = int(float(os.environ.get("SIGNOFF_BAND", "1")))
+    return folder, header, netlist, band
+
+
+def parameters(header, band):
+    text = header.read_text().lower()
+    lines = []
+    if not re.search(r"\.param\s+vddl\b", text):
+        lines.append(".param vddl=1.2")
+    if not re.search(r"\.param\s+band\b", text):
+        lines.append(f".param band={band}")
+    return "\n".join(lines)
+
+
+def macro_files(folder):
+    """The top level and the sequencer wrapper, with $ROOT written out."""
+    wrapper = (ROOT / "circuits/sequencer_cosim.spice").read_text().replace("$ROOT", str(ROOT))
+    (folder / "sequencer_cosim.spice").write_text(wrapper)
+    top = (ROOT / "circuits/atrium_lo.spice").read_text()
+    (folder / "atrium_lo.spice").write_text(top)
+    return folder / "atrium_lo.spice", folder / "sequencer_cosim.spice"
+
+
+def run(folder, name, text):
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    result = folder / f"{name}.raw"
+    deck.write_text(text)
+    if result.exists():
+        result.unlink()
+    with open(log, "w") as stream:
+        status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
+                                stdout=stream, stderr=subprocess.STDOUT)
+    logged = log.read_text(errors="replace")
+    if status.returncode != 0 or not result.exists():
+        raise SimulationError(f"{deck}: ngspice failed (exit {status.returncode}), see {log}")
+    if re.search(r"timestep too small|singular matrix|simulation interrupted", logged, re.I):
+        raise SimulationError(f"{deck}: the run stopped early, see {log}")
+    return raw.read(result), logged
+
+
+# -----------------------------------------------------------------------------
+# Tune search: VCO, bias, buffer and DIV1 with its own loads
+# -----------------------------------------------------------------------------
+def tune_deck(header, netlist, params, code, vtune, seed):
+    return f"""VCO tune run, code {code}, VTUNE {vtune:.4f} V
+.include {header}
+.include {netlist}
+.include {STDCELLS}
+.include {ROOT / 'benches/iref_source.inc'}
+{params}
+{OPTIONS}
+
+vcc_source vcc    0      {{vdd}}
+vddl_src   vddl   0      {{vddl}}
+xiref      iref   iref_source
+ven        en     0      {{vdd}}
+venb       enb    0      0
+vc0        c0src  0      {1.2 if code & 1 else 0}
+rc0        c0src  coarse0 1k
+vc1        c1src  0      {1.2 if code & 2 else 0}
+rc1        c1src  coarse1 1k
+vtu        vtsrc  0      {vtune:.5f}
+rtu        vtsrc  vtune  1k
+
+xbias      iref   bt     bt     bs     bs     en     enb    vcc    0      bias
+xcore      vcc    0      bt     enb    tp     tn     vco_core
+xtank      0      vddl   en     vtune  coarse0 coarse1 tp   tn     vco_tank
+xvbuf      vcc    0      bs     tp     tn     vcop   vcon   vco_buffer
+
+* DIV1 with its wires and the inputs it drives in the macro
+cw_ckp     vcop   0      9f
+cw_ckn     vcon   0      9f
+xdiv1      vcc    0      bs     vcop   vcon   d1ip   d1in   d1qp   d1qn   div1
+cw_d1ip    d1ip   0      15f
+cw_d1in    d1in   0      15f
+cw_d1qp    d1qp   0      15f
+cw_d1qn    d1qn   0      15f
+xdiv2i     vcc    0      bs     d1ip   d1in   div2_dummy
+xdiv2q     vcc    0      bs     d1qp   d1qn   div2_dummy
+xlo1i      vcc    0      bs     d1ip   d1in   lo1ip  lo1in  lo1_buffer
+xlo1q      vcc    0      bs     d1qp   d1qn   lo1qp  lo1qn  lo1_buffer
+cl1        lo1ip  0      65f
+cl2        lo1in  0      65f
+cl3        lo1qp  0      65f
+cl4        lo1qn  0      65f
+
+{noise.sources({"tank": ("tp", "tn")}, 0.0, 2e-9, seed)}
+
+.tran {TMAX} {TUNE_STOP:.4g} 0 {TMAX}
+.control
+save v(vcop) v(vcon) v(tp) v(tn)
+run
+write tune.raw
+.endc
+.end
+"""
+
+
+class Tuner:
+    def __init__(self, folder, header, netlist, params, seed):
+        self.folder, self.header, self.netlist = folder, header, netlist
+        self.params, self.seed = params, seed
+        self.count = 0
+
+    def frequency(self, code, vtune):
+        self.count += 1
+        name = f"tune_{self.count:02d}"
+        text = tune_deck(self.header, self.netlist, self.params, code, vtune, self.seed)
+        plot, _ = run(self.folder, name, text.replace("write tune.raw", f"write {name}.raw"))
+        t, v = figures.differential(plot, "vcop", "vcon")
+        try:
+            hertz = measure.frequency(t, v, t[-1] - TUNE_WINDOW, t[-1])
+        except measure.MeasureError:
+            hertz = 0.0
+        print(f"tune run {self.count}: code {code}, VTUNE {vtune:.4f} V, {hertz / 1e9:.4f} GHz", file=sys.stderr)
+        return hertz
+
+
+def search(tuner):
+    """Coarse code and VTUNE at which the VCO runs at the target, by secant
+    steps on VTUNE. A code whose window misses the target hands over to its
+    neighbour: more coarse capacitance lowers the frequency."""
+    code = START_CODE
+    visited = set()
+    while code in CODES and code not in visited:
+        visited.add(code)
+        points = [(VTUNE_START, tuner.frequency(code, VTUNE_START))]
+        points.append((0.9, tuner.frequency(code, 0.9)))
+        for _ in range(SEARCH_RUNS):
+            (v0, f0), (v1, f1) = points[-2], points[-1]
+            if min(f0, f1) <= 0 or f0 == f1:
+                raise SimulationError(f"code {code}: the VCO does not run or does not tune")
+            if abs(f1 / TARGET_HZ - 1) < TOLERANCE:
+                break
+            guess = v1 + (TARGET_HZ - f1) * (v1 - v0) / (f1 - f0)
+            if not 0.0 <= guess <= VTUNE_FULL:
+                break
+            points.append((guess, tuner.frequency(code, guess)))
+        vtune, hertz = points[-1]
+        if abs(hertz / TARGET_HZ - 1) < TOLERANCE and VTUNE_LOW <= vtune <= VTUNE_HIGH:
+            return code, vtune, hertz, tuner.count
+        code += -1 if hertz < TARGET_HZ else 1
+    raise SimulationError("no coarse code reaches 38.4 GHz inside the middle 80% of VTUNE")
+
+
+# -----------------------------------------------------------------------------
+# Whole macro
+# -----------------------------------------------------------------------------
+def wake_deck(header, netlist, params, top, code, vtune, stress):
+    return f"""Whole-macro wake-up, code {code}, VTUNE {vtune:.4f} V
+.include {header}
+.include {netlist}
+.include {STDCELLS}
+.include {top}
+.include {ROOT / 'benches/iref_source.inc'}
+.include {ROOT / 'benches/noise_wakeup.inc'}
+{params}
+{OPTIONS}
+
+* supplies and reference
+vcc_source   vcc    0      {{vdd}}
+vddl_source  vddl   0      {{vddl}}
+xiref        iref   iref_source
+
+* logic pins through 1 kohm and 20 fF, with 100 ps edges
+vtune_source vtsrc  0      {vtune:.5f}
+rtune        vtsrc  vtune  1k
+vcoarse0     c0src  0      {"{vddl}" if code & 1 else 0}
+vcoarse1     c1src  0      {"{vddl}" if code & 2 else 0}
+rcoarse0     c0src  coarse0 1k
+rcoarse1     c1src  coarse1 1k
+vclk         clksrc 0      pulse(0 {{vddl}} 2n 100p 100p 4.9n 10n)
+vrst         rstsrc 0      {{vddl}}
+vpd          pdsrc  0      pwl(0 {{vddl}} 5n {{vddl}} 5.1n 0)
+vband        bandsrc 0     {{vddl*band}}
+rclk         clksrc clk    1k
+rrst         rstsrc rst_n  1k
+rpd          pdsrc  pd     1k
+rband        bandsrc band  1k
+cclk         clk    0      20f
+crst         rst_n  0      20f
+cpd          pd     0      20f
+cband        band   0      20f
+
+* macro and pin loads
+xdut vcc vddl 0 iref vtune coarse0 coarse1 clk rst_n pd band ready
++ lo1_ip lo1_in lo1_qp lo1_qn lo2_ip lo2_in lo2_qp lo2_qn atrium_lo
+cl1 lo1_ip 0 50f
+cl2 lo1_in 0 50f
+cl3 lo1_qp 0 50f
+cl4 lo1_qn 0 50f
+cl5 lo2_ip 0 50f
+cl6 lo2_in 0 50f
+cl7 lo2_qp 0 50f
+cl8 lo2_qn 0 50f
+crdy ready 0 10f
+
+.tran {TMAX} {WAKE_STOP:.4g} 0 {TMAX}
+.control
+{stress.saves}
+{probes.save_lines(figures.WAKEUP_NODES)}
+run
+rusage totaltime
+{stress.measures}
+meas tran iref_limit_a avg i(v.xiref.vlimit) from={RELEASE + 80e-9:.4g} to={RELEASE + 90e-9:.4g}
+meas tran ready_rise_s when v(ready)=0.6 rise=1
+write wakeup.raw {" ".join(figures.WAKEUP_NODES)}
+.endc
+.end
+"""
+
+
+class StressMeasures:
+    """Saves and measures for the largest Vce of every npn13G2 once running,
+    and the largest voltage across any lv device over the whole run."""
+
+    def __init__(self, texts):
+        self.devices = probes.hbt_devices(texts)
+        self.pairs = probes.lv_pairs(texts)
+        nodes = {node for _, _, c, e in self.devices for node in (c, e)}
+        nodes |= {node for pair in self.pairs for node in pair}
+        self.saves = probes.save_lines(f"v({node})" for node in sorted(nodes - {"0"}))
+        lines = []
+        for number, (_, _, collector, emitter) in enumerate(self.devices):
+            lines.append(f"meas tran vce_{number:04d} max {difference(collector, emitter)}"
+                         f" from={VCE_FROM:.4g} to={WAKE_STOP:.4g}")
+        for number, (first, second) in enumerate(self.pairs):
+            for kind in ("max", "min"):
+                lines.append(f"meas tran lv{kind}_{number:04d} {kind} {difference(first, second)}")
+        self.measures = "\n".join(lines)
+
+    def largest_vce(self, logged):
+        found = numbered(logged, "vce", len(self.devices))
+        blocks = {}
+        for number, (instance, cell, _, _) in enumerate(self.devices):
+            if found[number] > blocks.get(cell, (-1.0, ""))[0]:
+                blocks[cell] = (found[number], instance)
+        return blocks
+
+    def lv_stress(self, logged):
+        highs = numbered(logged, "lvmax", len(self.pairs))
+        lows = numbered(logged, "lvmin", len(self.pairs))
+        return max(max(abs(highs[number]), abs(lows[number])) for number in range(len(self.pairs)))
+
+
+def difference(first, second):
+    if second == "0":
+        return f"v({first})"
+    if first == "0":
+        return f"-v({second})"
+    return f"v({first},{second})"
+
+
+def numbered(logged, prefix, count):
+    found = {int(number): float(value) for number, value in
+             re.findall(rf"^{prefix}_(\d{{4}})\s*=\s*([-+0-9.eE]+)", logged, re.M)}
+    if len(found) != count:
+        raise SimulationError(f"{len(found)} of {count} {prefix} measures found in the log")
+    return found
+
+
+def scalar(logged, name):
+    match = re.search(rf"^{name}\s*=\s*([-+0-9.eE]+)", logged, re.M)
+    if not match:
+        raise SimulationError(f"measure {name} missing from the log")
+    return float(match.group(1))
+
+
+def main():
+    folder, header, netlist, band = environment()
+    params = parameters(header, band)
+    seed = int(os.environ.get("SIGNOFF_SEED", "1") or 1)
+
+    # tune search
+    tuner = Tuner(folder, header, netlist, params, seed)
+    code, vtune, hertz, runs = search(tuner)
+    print(f"code = {code}")
+    print(f"vtune_v = {vtune:.4f}")
+    print(f"vtune_pct = {vtune / VTUNE_FULL * 100:.2f}")
+    print(f"f_tune_ghz = {hertz / 1e9:.4f}")
+    print(f"tune_runs = {runs}")
+    sys.stdout.flush()
+
+    # whole macro
+    top, wrapper = macro_files(folder)
+    texts = [netlist.read_text(), top.read_text(), wrapper.read_text(), STDCELLS.read_text()]
+    stress = StressMeasures(texts)
+    plot, logged = run(folder, "wakeup", wake_deck(header, netlist, params, top, code, vtune, stress))
+    if plot["time"].real[-1] < WAKE_STOP * 0.999:
+        raise SimulationError(f"the whole run ended at {plot['time'].real[-1]:.4g} s")
+    results = figures.wakeup(plot, band)
+    results["lv_stress_v"] = stress.lv_stress(logged)
+    results["ready_delay_ns"] = (scalar(logged, "ready_rise_s") - figures.RELEASE_MID) * 1e9
+    results["iref_current_ua"] = (100e-6 - scalar(logged, "iref_limit_a")) * 1e6
+    blocks = stress.largest_vce(logged)
+    for cell, (value, _) in sorted(blocks.items()):
+        results[f"vce_max_{cell}_v"] = value
+    worst_cell = max(blocks, key=lambda cell: blocks[cell][0])
+    results["vce_max_v"] = blocks[worst_cell][0]
+    results["f_lo2_target_error_pct"] = (results["f_lo2_i_ghz"] * 1e9 / (TARGET_HZ * (3 / 8 if band else 1 / 4)) - 1) * 100
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    print(f"vce_max device: {blocks[worst_cell][1]}", file=sys.stderr)
+    cpu = re.search(r"Total analysis time.*?=\s*([0-9.]+)", logged)
+    if cpu:
+        print(f"whole run analysis time {cpu.group(1)} s", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, measure.MeasureError, raw.RawError, KeyError, OSError) as error:
+        print(f"wakeup: {error}", file=sys.stderr)
+        sys.exit(1)
