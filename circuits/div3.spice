@@ -19,15 +19,12 @@ xmclamp  bslocal  D3ENB    VSS      VSS   sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p
 xqfp     VCC      CKP      clkp     VSS   npn13G2 Nx=1 selft={hbt_selft}          $ 0.5 mA, fT 242 GHz (npn13G2 table, tt 27 C, 0.5 mA)
 xqfn     VCC      CKN      clkn     VSS   npn13G2 Nx=1 selft={hbt_selft}
 
-* The rppd drop holds the follower tails under 1.6 V Vce at 3.6 V.
-xrfp     clkp     fcolp    VSS      rppd w=1u l=5u              $ 0.7 V at 0.5 mA
-xrfn     clkn     fcoln    VSS      rppd w=1u l=5u
-
-* follower tails, 1 unit each
-xqftp    fcolp    bslocal  fdegp    VSS   npn13G2 Nx=1 selft={hbt_selft}
-xrftp    fdegp    VSS      VSS      rppd w=1u l=1u
-xqftn    fcoln    bslocal  fdegn    VSS   npn13G2 Nx=1 selft={hbt_selft}
-xrftn    fdegn    VSS      VSS      rppd w=1u l=1u
+* Resistor loads rather than BS tails, because a tail under the follower
+* would pass 1.4 V Vce at 3.6 V and 85 C. The switch gates them with D3EN.
+xrfp     clkp     foffp    VSS      rppd w=1u l=15.4u             $ 4.2 kohm, 0.5 mA at tt
+xrfn     clkn     foffn    VSS      rppd w=1u l=15.4u
+xmfp     foffp    D3EN     VSS      VSS   sg13_hv_nmos w=4u l=0.45u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmfn     foffn    D3EN     VSS      VSS   sg13_hv_nmos w=4u l=0.45u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
 * ----------------------------------------------------------------------------
 * Master latch, transparent while CKP is high
@@ -36,10 +33,11 @@ xrftn    fdegn    VSS      VSS      rppd w=1u l=1u
 xrmp     VCC      masterp  VSS      rsil w=1u l=39u             $ 280 ohm, 0.42 V at 1.5 mA
 xrmn     VCC      mastern  VSS      rsil w=1u l=39u
 
-* The capacitors put the master's pole near 4 GHz. Its output then nears
-* a triangle, with a third harmonic of about 0.17 instead of 0.33.
-xcmp     masterp  VSS      cap_cmim w=9u l=9u                   $ 122 fF
-xcmn     mastern  VSS      cap_cmim w=9u l=9u
+* The master's pole sits near 7 GHz, above the output. Well below it the
+* output would follow I/C rather than I*R, and I falls 20% at ss, so the
+* RC sections below take the third harmonic instead.
+xcmp     masterp  VSS      cap_cmim w=6.3u l=6.3u               $ 60 fF
+xcmn     mastern  VSS      cap_cmim w=6.3u l=6.3u
 
 * sense pair, data from the slave crossed
 xqmsp    mastern  slaven   msense   VSS   npn13G2 Nx=1 selft={hbt_selft}          $ 1.5 mA, fT 328 GHz (npn13G2 table, tt 27 C, 1.5 mA)
@@ -53,8 +51,9 @@ xqmhn    masterp  mastern  mhold    VSS   npn13G2 Nx=1 selft={hbt_selft}
 xqmcp    msense   clkp     mtail    VSS   npn13G2 Nx=1 selft={hbt_selft}
 xqmcn    mhold    clkn     mtail    VSS   npn13G2 Nx=1 selft={hbt_selft}
 
-* tail, 3 units
-xqmt     mtail    bslocal  mdeg     VSS   npn13G2 Nx=3 selft={hbt_selft}
+* tail, 3 units, 0.5 V below the clock pair to hold its Vce under 1.4 V
+xrmc     mtail    mcol     VSS      rppd w=3u l=3.6u             $ 340 ohm
+xqmt     mcol     bslocal  mdeg     VSS   npn13G2 Nx=3 selft={hbt_selft}
 xrmt     mdeg     VSS      VSS      rppd w=1u l=1u m=3
 
 * ----------------------------------------------------------------------------
@@ -78,8 +77,9 @@ xqshn    slavep   slaven   shold    VSS   npn13G2 Nx=1 selft={hbt_selft}
 xqscp    ssense   clkn     stail    VSS   npn13G2 Nx=1 selft={hbt_selft}
 xqscn    shold    clkp     stail    VSS   npn13G2 Nx=1 selft={hbt_selft}
 
-* tail, 1 unit
-xqst     stail    bslocal  sdeg     VSS   npn13G2 Nx=1 selft={hbt_selft}
+* tail, 1 unit, dropped as the master's
+xrsc     stail    scol     VSS      rppd w=1u l=4u               $ 1.13 kohm
+xqst     scol     bslocal  sdeg     VSS   npn13G2 Nx=1 selft={hbt_selft}
 xrst     sdeg     VSS      VSS      rppd w=1u l=1u
 
 * ----------------------------------------------------------------------------
@@ -91,11 +91,24 @@ xrst     sdeg     VSS      VSS      rppd w=1u l=1u
 * first section
 xrap     masterp  midp     VSS      rppd w=1u l=1u              $ 327 ohm
 xran     mastern  midn     VSS      rppd w=1u l=1u
-xcap     midp     VSS      cap_cmim w=4u l=4u                   $ 24 fF
-xcan     midn     VSS      cap_cmim w=4u l=4u
+xcap     midp     VSS      cap_cmim w=5.5u l=5.5u               $ 45 fF
+xcan     midn     VSS      cap_cmim w=5.5u l=5.5u
 
 * second section
 xrbp     midp     OP       VSS      rppd w=1u l=1u
 xrbn     midn     ON       VSS      rppd w=1u l=1u
+
+* ----------------------------------------------------------------------------
+* Off-state clamps
+* ----------------------------------------------------------------------------
+* With D3EN low every emitter node goes to VCC, where the bases already are.
+xkclkp   clkp     D3EN     VCC      VCC   sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xkclkn   clkn     D3EN     VCC      VCC   sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xkmsense msense   D3EN     VCC      VCC   sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xkmhold  mhold    D3EN     VCC      VCC   sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xkmtail  mtail    D3EN     VCC      VCC   sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xkssense ssense   D3EN     VCC      VCC   sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xkshold  shold    D3EN     VCC      VCC   sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xkstail  stail    D3EN     VCC      VCC   sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 .ends div3

@@ -17,15 +17,11 @@ xmclamp  bslocal  D3ENB    VSS      VSS   sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p
 xqfp     VCC      CKP      clkp     VSS   npn13G2 Nx=1 selft={hbt_selft}          $ 0.5 mA, as div3
 xqfn     VCC      CKN      clkn     VSS   npn13G2 Nx=1 selft={hbt_selft}
 
-* tail drop
-xrfp     clkp     fcolp    VSS      rppd w=1u l=5u
-xrfn     clkn     fcoln    VSS      rppd w=1u l=5u
-
-* follower tails, 1 unit each
-xqftp    fcolp    bslocal  fdegp    VSS   npn13G2 Nx=1 selft={hbt_selft}
-xrftp    fdegp    VSS      VSS      rppd w=1u l=1u
-xqftn    fcoln    bslocal  fdegn    VSS   npn13G2 Nx=1 selft={hbt_selft}
-xrftn    fdegn    VSS      VSS      rppd w=1u l=1u
+* resistor loads, gated, as in div3
+xrfp     clkp     foffp    VSS      rppd w=1u l=15.4u
+xrfn     clkn     foffn    VSS      rppd w=1u l=15.4u
+xmfp     foffp    D3EN     VSS      VSS   sg13_hv_nmos w=4u l=0.45u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmfn     foffn    D3EN     VSS      VSS   sg13_hv_nmos w=4u l=0.45u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
 * ----------------------------------------------------------------------------
 * Clock pair copy
@@ -41,11 +37,19 @@ xqrp2    rcol     clkp     rtail    VSS   npn13G2 Nx=1 selft={hbt_selft}
 xqrn1    rcol     clkn     rtail    VSS   npn13G2 Nx=1 selft={hbt_selft}
 xqrn2    rcol     clkn     rtail    VSS   npn13G2 Nx=1 selft={hbt_selft}
 
-* The rppd takes 0.16 V off the tail, whose Vce would reach 1.6 V at 3.6 V.
-xrrc     rtail    rcoll    VSS      rppd w=1u l=1u
+* tail drop, as in the div3 slave
+xrrc     rtail    rcoll    VSS      rppd w=1u l=4u
 
 * tail, 1 unit
 xqrt     rcoll    bslocal  rdeg     VSS   npn13G2 Nx=1 selft={hbt_selft}
 xrrt     rdeg     VSS      VSS      rppd w=1u l=1u
+
+* ----------------------------------------------------------------------------
+* Off-state clamps, as in div3
+* ----------------------------------------------------------------------------
+xkclkp   clkp     D3EN     VCC      VCC   sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xkclkn   clkn     D3EN     VCC      VCC   sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xkrcol   rcol     D3EN     VCC      VCC   sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xkrtail  rtail    D3EN     VCC      VCC   sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 .ends div3_dummy

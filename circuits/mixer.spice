@@ -70,28 +70,39 @@ xquad4  OUTP   LON    colb    VSS  npn13G2 Nx=1 selft={hbt_selft}
 xindp   VCC    OUTP   inductor_q l=0.5n q=10 f0=9.6g
 xindn   VCC    OUTN   inductor_q l=0.5n q=10 f0=9.6g
 
-* 184 fF, tunes 14.4 GHz together with the lo2_buffer input
-xtankp  OUTP   VCC    cap_cmim w=11.03u l=11.03u
-xtankn  OUTN   VCC    cap_cmim w=11.03u l=11.03u
+* 163 fF, tunes 14.4 GHz with the band switch off and the lo2_buffer input
+xtankp  OUTP   VCC    cap_cmim w=10.39u l=10.39u
+xtankn  OUTN   VCC    cap_cmim w=10.39u l=10.39u
 
-* 3 kohm, the lo2_buffer input brings the loaded Q to 5.3
-xlossp  OUTP   VCC    VSS     rppd w=1u l=11.3u
-xlossn  OUTN   VCC    VSS     rppd w=1u l=11.3u
+* 6 kohm, loaded Q 5.5 at 14.4 GHz with the lo2_buffer input
+* It stays high because the band switch is the larger loss at 9.6 GHz.
+xlossp  OUTP   VCC    VSS     rppd w=1u l=22.8u
+xlossn  OUTN   VCC    VSS     rppd w=1u l=22.8u
 
 * ----------------------------------------------------------------------------
 * Band capacitor
 * ----------------------------------------------------------------------------
 * 332 fF each side in series through one switch, tunes 9.6 GHz
-* The switch is kept at 36 um because its off capacitance is the largest
-* device capacitance on the node in the upper band (12 fF per side). Its
-* 39 ohm on resistance sets the lower-band Q near 2.5, which the larger
-* single-balanced current makes up.
+* The switch width trades the lower-band Q against the upper-band off
+* capacitance. At 102 um it shows 14 ohm (tt) against the capacitors'
+* 50 ohm and about 33 fF a side when off, which keeps cap_cmim above 80%
+* of the upper-band node. Odd ng keeps both sides' junctions equal.
 xbandp  OUTP   bandp  cap_cmim w=14.82u l=14.82u
 xbandn  OUTN   bandn  cap_cmim w=14.82u l=14.82u
-xband   bandp  LUPB   bandn   VSS  sg13_hv_nmos w=36u l=0.45u ng=6 as=8.64p ad=6.84p ps=50.88u pd=38.28u
+xband   bandp  LUPB   bandn   VSS  sg13_hv_nmos w=102u l=0.45u ng=17 as=20.40p ad=20.40p ps=114.80u pd=114.80u
 
 * switch channel to LUP, 7.8 kohm, 2.7 ns
 xholdp  bandp  LUP    VSS     rppd w=0.5u l=15u
 xholdn  bandn  LUP    VSS     rppd w=0.5u l=15u
+
+* ----------------------------------------------------------------------------
+* Power-down clamps
+* ----------------------------------------------------------------------------
+* Transconductor emitters go to VSS, where their bases are pulled, and the
+* quad emitters to VCC, where DIV2 leaves the quad bases.
+xclampea emita  ENB    VSS    VSS  sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xclampeb emitb  ENB    VSS    VSS  sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xclampca cola   EN     VCC    VCC  sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xclampcb colb   EN     VCC    VCC  sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 .ends mixer
