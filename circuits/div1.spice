@@ -11,9 +11,11 @@
 xqfp     VCC      CKP      clkp     VSS   npn13G2 Nx=1 selft={hbt_selft}          $ 1 mA, fT 302 GHz (npn13G2 table, tt 27 C, 1 mA)
 xqfn     VCC      CKN      clkn     VSS   npn13G2 Nx=1 selft={hbt_selft}
 
-* The rppd drop holds the follower tails under 1.6 V Vce at 3.6 V.
-xrfp     clkp     fcolp    VSS      rppd w=1u l=2.4u            $ 0.7 V at 1 mA
-xrfn     clkn     fcoln    VSS      rppd w=1u l=2.4u
+* The drops are rsil, so that their I*R holds with BS over process and
+* temperature. An rppd drop shrinks when hot, and the tails would pass
+* 1.4 V Vce at 3.6 V.
+xrfp     clkp     fcolp    VSS      rsil w=0.5u l=67u           $ 0.95 V at 1 mA
+xrfn     clkn     fcoln    VSS      rsil w=0.5u l=67u
 
 * follower tails, 2 units each
 xqftp    fcolp    BS       fdegp    VSS   npn13G2 Nx=2 selft={hbt_selft}
@@ -41,7 +43,8 @@ xqmcp    msense   clkp     mtail    VSS   npn13G2 Nx=2 selft={hbt_selft}        
 xqmcn    mhold    clkn     mtail    VSS   npn13G2 Nx=2 selft={hbt_selft}
 
 * tail, 8 units
-xqmt     mtail    BS       mdeg     VSS   npn13G2 Nx=8 selft={hbt_selft}
+xrmd     mtail    mtcol    VSS      rsil w=4u l=14u             $ 27 ohm, 0.1 V
+xqmt     mtcol    BS       mdeg     VSS   npn13G2 Nx=8 selft={hbt_selft}
 xrmt     mdeg     VSS      VSS      rppd w=1u l=1u m=8
 
 * ----------------------------------------------------------------------------
@@ -64,7 +67,8 @@ xqscp    ssense   clkn     stail    VSS   npn13G2 Nx=2 selft={hbt_selft}
 xqscn    shold    clkp     stail    VSS   npn13G2 Nx=2 selft={hbt_selft}
 
 * tail, 8 units
-xqst     stail    BS       sdeg     VSS   npn13G2 Nx=8 selft={hbt_selft}
+xrsd     stail    stcol    VSS      rsil w=4u l=14u             $ 27 ohm, 0.1 V
+xqst     stcol    BS       sdeg     VSS   npn13G2 Nx=8 selft={hbt_selft}
 xrst     sdeg     VSS      VSS      rppd w=1u l=1u m=8
 
 .ends div1

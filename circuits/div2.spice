@@ -17,9 +17,11 @@ xqfp2    VCC      CKP      clkp     VSS   npn13G2 Nx=1 selft={hbt_selft}
 xqfn1    VCC      CKN      clkn     VSS   npn13G2 Nx=1 selft={hbt_selft}
 xqfn2    VCC      CKN      clkn     VSS   npn13G2 Nx=1 selft={hbt_selft}
 
-* The rppd drop holds the follower tails under 1.6 V Vce at 3.6 V.
-xrfp     clkp     fcolp    VSS      rppd w=1u l=2.4u            $ 0.7 V at 1 mA
-xrfn     clkn     fcoln    VSS      rppd w=1u l=2.4u
+* The drops are rsil, so that their I*R holds with BS over process and
+* temperature. An rppd drop shrinks when hot, and the tails would pass
+* 1.4 V Vce at 3.6 V.
+xrfp     clkp     fcolp    VSS      rsil w=0.5u l=81u           $ 1.15 V at 1 mA
+xrfn     clkn     fcoln    VSS      rsil w=0.5u l=81u
 
 * follower tails, 2 units a side
 xqftp1   fcolp    BS       fdegp1   VSS   npn13G2 Nx=1 selft={hbt_selft}
@@ -60,7 +62,8 @@ xqmcn1   mhold    clkn     mtail    VSS   npn13G2 Nx=1 selft={hbt_selft}
 xqmcn2   mhold    clkn     mtail    VSS   npn13G2 Nx=1 selft={hbt_selft}
 
 * tail, 4 units
-xqmt     mtail    BS       mdeg     VSS   npn13G2 Nx=4 selft={hbt_selft}
+xrmd     mtail    mtcol    VSS      rsil w=1u l=21u             $ 156 ohm, 0.31 V
+xqmt     mtcol    BS       mdeg     VSS   npn13G2 Nx=4 selft={hbt_selft}
 xrmt     mdeg     VSS      VSS      rppd w=1u l=1u m=4
 
 * ----------------------------------------------------------------------------
@@ -89,7 +92,8 @@ xqscn1   shold    clkp     stail    VSS   npn13G2 Nx=1 selft={hbt_selft}
 xqscn2   shold    clkp     stail    VSS   npn13G2 Nx=1 selft={hbt_selft}
 
 * tail, 4 units
-xqst     stail    BS       sdeg     VSS   npn13G2 Nx=4 selft={hbt_selft}
+xrsd     stail    stcol    VSS      rsil w=1u l=21u             $ 156 ohm, 0.31 V
+xqst     stcol    BS       sdeg     VSS   npn13G2 Nx=4 selft={hbt_selft}
 xrst     sdeg     VSS      VSS      rppd w=1u l=1u m=4
 
 .ends div2

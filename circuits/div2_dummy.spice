@@ -13,9 +13,9 @@ xqfp2    VCC      CKP      clkp     VSS   npn13G2 Nx=1 selft={hbt_selft}
 xqfn1    VCC      CKN      clkn     VSS   npn13G2 Nx=1 selft={hbt_selft}
 xqfn2    VCC      CKN      clkn     VSS   npn13G2 Nx=1 selft={hbt_selft}
 
-* tail drop
-xrfp     clkp     fcolp    VSS      rppd w=1u l=2.4u
-xrfn     clkn     fcoln    VSS      rppd w=1u l=2.4u
+* tail drop, as div2
+xrfp     clkp     fcolp    VSS      rsil w=0.5u l=81u
+xrfn     clkn     fcoln    VSS      rsil w=0.5u l=81u
 
 * follower tails, 2 units a side
 xqftp1   fcolp    BS       fdegp1   VSS   npn13G2 Nx=1 selft={hbt_selft}
@@ -47,8 +47,8 @@ xqrn2    rcol     clkn     rtail    VSS   npn13G2 Nx=1 selft={hbt_selft}
 xqrn3    rcol     clkn     rtail    VSS   npn13G2 Nx=1 selft={hbt_selft}
 xqrn4    rcol     clkn     rtail    VSS   npn13G2 Nx=1 selft={hbt_selft}
 
-* The rppd takes 0.16 V off the tail, whose Vce would reach 1.57 V at 3.6 V.
-xrrc     rtail    rcoll    VSS      rppd w=1u l=1u m=4
+* 170 ohm of rsil takes 0.34 V off the tail's Vce
+xrrc     rtail    rcoll    VSS      rsil w=1u l=23u
 
 * tail, 4 units
 xqrt     rcoll    BS       rdeg     VSS   npn13G2 Nx=4 selft={hbt_selft}

@@ -13,6 +13,10 @@ xreftop reftop ref    VSS     rppd w=0.5u l=19.9u
 xrefbot ref    refbot VSS     rppd w=0.5u l=138.6u
 xrefoff refbot EN     VSS     VSS  sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
+* The divider and BS no longer set the reference and the tail in
+* power-down, so both are held at VCC.
+xrefpd  ref    EN     VCC     VCC  sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+
 * ----------------------------------------------------------------------------
 * High-pass sections
 * ----------------------------------------------------------------------------
@@ -36,9 +40,10 @@ xsh2n   basen  ref    VSS     rppd w=4.5u l=5.6u
 xswp    OUTN   basep  emit    VSS  npn13G2 Nx=2 selft={hbt_selft}
 xswn    OUTP   basen  emit    VSS  npn13G2 Nx=2 selft={hbt_selft}
 
-* 188 ohm, takes 0.47 V off the tail's Vce
-xdrop   emit   tail   VSS     rsil w=2u l=53u
+* 264 ohm, takes 0.66 V off the tail's Vce
+xdrop   emit   tail   VSS     rsil w=2u l=74u
 xtail   tail   BS     degen   VSS  npn13G2 Nx=5 selft={hbt_selft}
+xtailpd tail   EN     VCC     VCC  sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xdegen  degen  VSS    VSS     rppd w=1u l=1u m=5
 
 * 235 ohm, 590 mV on BS

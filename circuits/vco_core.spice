@@ -17,10 +17,14 @@ xcnb     nbias    VSS      cap_cmim w=10u l=10u                 $ 0.15 pF, 0.3 n
 * The follower's base is decoupled because a follower fed from kilohms
 * looks inductive, and that inductance rang with the bases at 2 GHz.
 xqf      VCC      nbias    vbf      VSS   npn13G2 Nx=1 selft={hbt_selft}          $ 0.5 mA, Vce 1.2 V
-xrfc     vbf      vfc      VSS      rppd w=1u l=5.9u            $ 1.6 kohm, tail Vce 0.7 to 1.5 V
+xrfc     vbf      vfc      VSS      rppd w=1u l=7.6u            $ 2.05 kohm, tail Vce 0.55 to 1.35 V
 xqft     vfc      BT       vfe      VSS   npn13G2 Nx=1 selft={hbt_selft}
 xrft     vfe      VSS      VSS      rppd w=1u l=1u
 xcvf     vbf      VSS      cap_cmim w=20u l=20u                 $ 0.6 pF
+
+* Nothing else holds the pair's bases, emitters and tail once BT and nbias
+* are clamped, so they are clamped to VSS here and in the tail section.
+xpdb     vbf      ENB      VSS      VSS   sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * The series rppd damps common-mode base motion; differential current
 * never reaches it.
@@ -34,6 +38,7 @@ xlbn     vb       TN       inductor_q l=2n q=15 f0=38.4g
 * one Vbe below VCC, so the pair's Vce stays near 1.3 V at every supply
 xqd      VCC      VCC      vcr      VSS   npn13G2 Nx=8 selft={hbt_selft}          $ 8 mA, 1 mA an emitter
 xcd      vcr      VSS      cap_cmim w=36u l=36u                 $ 2 pF
+xrbl     VCC      vcr      VSS      rppd w=0.5u l=38u           $ 20 kohm, holds the rail at VCC in power-down
 
 * ----------------------------------------------------------------------------
 * Colpitts pair
@@ -58,11 +63,16 @@ xl2n     c2n      VSS      inductor_q l=30p q=15 f0=38.4g
 * ----------------------------------------------------------------------------
 xlcp     ep       tail     inductor_q l=2n q=15 f0=38.4g       $ 480 ohm at 38.4 GHz
 xlcn     en       tail     inductor_q l=2n q=15 f0=38.4g
+xpdt     tail     ENB      VSS      VSS   sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+
 * Two 8-emitter devices, not one device with m=16: the kit's thermal
 * network is not multiplied with m, so m would heat one device sixteen-fold.
-xqt1     tail     BT       tdeg1    VSS   npn13G2 Nx=8 selft={hbt_selft}          $ 4 mA
+* The 17 ohm drops keep the tails under 1.4 V Vce at 3.6 V.
+xrd1     tail     tcol1    VSS      rppd w=10u l=0.4u           $ 0.07 V
+xqt1     tcol1    BT       tdeg1    VSS   npn13G2 Nx=8 selft={hbt_selft}          $ 4 mA
 xrt1     tdeg1    VSS      VSS      rppd w=1u l=1u m=8
-xqt2     tail     BT       tdeg2    VSS   npn13G2 Nx=8 selft={hbt_selft}          $ 4 mA
+xrd2     tail     tcol2    VSS      rppd w=10u l=0.4u
+xqt2     tcol2    BT       tdeg2    VSS   npn13G2 Nx=8 selft={hbt_selft}          $ 4 mA
 xrt2     tdeg2    VSS      VSS      rppd w=1u l=1u m=8
 
 .ends vco_core
