@@ -5,13 +5,13 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from atrium_lo import figures, measure, noise, probes, raw  # noqa: E402
+from atrium_lo.bench import (ROOT, STDCELLS, SimulationError, difference, environment,  # noqa: E402
+                             largest_by_cell, macro_files, numbered, parameters, run, scalar)
 
 TARGET_HZ = 38.4e9
 VTUNE_FULL = 1.2
@@ -36,63 +36,6 @@ VCE_FROM = RELEASE + 20e-9
 # the method alone moves the VCO frequency by about 0.2%.
 OPTIONS = ".options method=trap reltol=1e-3"
 TMAX = "3p"
-
-STDCELLS = Path(os.environ.get("PDK_ROOT", "/nonexistent"),
-                "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
-
-
-class SimulationError(RuntimeError):
-    pass
-
-
-# -----------------------------------------------------------------------------
-# Shared deck parts
-# -----------------------------------------------------------------------------
-def environment():
-    folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-    band = int(float(os.environ.get("SIGNOFF_BAND", "1")))
-    return folder, header, netlist, band
-
-
-def parameters(header, band):
-    text = header.read_text().lower()
-    lines = []
-    if not re.search(r"\.param\s+vddl\b", text):
-        lines.append(".param vddl=1.2")
-    if not re.search(r"\.param\s+band\b", text):
-        lines.append(f".param band={band}")
-    return "\n".join(lines)
-
-
-def macro_files(folder):
-    """The top level and the sequencer wrapper, with $ROOT written out."""
-    wrapper = (ROOT / "circuits/sequencer_cosim.spice").read_text().replace("$ROOT", str(ROOT))
-    (folder / "sequencer_cosim.spice").write_text(wrapper)
-    top = (ROOT / "circuits/atrium_lo.spice").read_text()
-    (folder / "atrium_lo.spice").write_text(top)
-    return folder / "atrium_lo.spice", folder / "sequencer_cosim.spice"
-
-
-def run(folder, name, text):
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    result = folder / f"{name}.raw"
-    deck.write_text(text)
-    if result.exists():
-        result.unlink()
-    with open(log, "w") as stream:
-        status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                                stdout=stream, stderr=subprocess.STDOUT)
-    logged = log.read_text(errors="replace")
-    if status.returncode != 0 or not result.exists():
-        raise SimulationError(f"{deck}: ngspice failed (exit {status.returncode}), see {log}")
-    if re.search(r"timestep too small|singular matrix|simulation interrupted", logged, re.I):
-        raise SimulationError(f"{deck}: the run stopped early, see {log}")
-    return raw.read(result), logged
-
 
 # -----------------------------------------------------------------------------
 # Tune search: VCO, bias, buffer and DIV1 with its own loads
@@ -286,40 +229,12 @@ class StressMeasures:
         self.measures = "\n".join(lines)
 
     def largest_vce(self, logged):
-        found = numbered(logged, "vce", len(self.devices))
-        blocks = {}
-        for number, (instance, cell, _, _) in enumerate(self.devices):
-            if found[number] > blocks.get(cell, (-1.0, ""))[0]:
-                blocks[cell] = (found[number], instance)
-        return blocks
+        return largest_by_cell(numbered(logged, "vce", len(self.devices)), self.devices)
 
     def lv_stress(self, logged):
         highs = numbered(logged, "lvmax", len(self.pairs))
         lows = numbered(logged, "lvmin", len(self.pairs))
         return max(max(abs(highs[number]), abs(lows[number])) for number in range(len(self.pairs)))
-
-
-def difference(first, second):
-    if second == "0":
-        return f"v({first})"
-    if first == "0":
-        return f"-v({second})"
-    return f"v({first},{second})"
-
-
-def numbered(logged, prefix, count):
-    found = {int(number): float(value) for number, value in
-             re.findall(rf"^{prefix}_(\d{{4}})\s*=\s*([-+0-9.eE]+)", logged, re.M)}
-    if len(found) != count:
-        raise SimulationError(f"{len(found)} of {count} {prefix} measures found in the log")
-    return found
-
-
-def scalar(logged, name):
-    match = re.search(rf"^{name}\s*=\s*([-+0-9.eE]+)", logged, re.M)
-    if not match:
-        raise SimulationError(f"measure {name} missing from the log")
-    return float(match.group(1))
 
 
 def main():
