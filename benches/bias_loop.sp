@@ -8,7 +8,6 @@ bias_loop  loop gain of both bias lines by Tian's method
 * T = -1/(1 - 1/(2*(i1*v2 - v1*i2) + v1 + i2)), run 1 injecting voltage and
 * run 2 injecting current; T is positive at DC for negative feedback.
 
-.param vdd=3.3
 .param vt=0 it=0 vs=0 is=0
 .options method=gear reltol=1e-4
 
