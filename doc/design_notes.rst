@@ -63,6 +63,53 @@ bench, in which no HBT conducts. With it at 0 the bench converges and
 reads 0.094 uA at ff, 85 C (powerdown bench, schematic, sequencer in
 co-simulation). That figure is not yet the row's, as signoff/pending says.
 
+1.6 IREF pass switch at ss_cold
+-------------------------------
+
+The IREF pass switch was an hv NMOS with its gate at VCC. At 3.0 V and
+-40 C, with its source near 2 V, body effect took its drive away, and the
+bench's ideal 100 uA source then lifted the pin to 6.96 V. Every bench now
+drives IREF from a source that cannot lift the pin above 2.3 V
+(benches/iref_source.inc), and with it the old block fed the reference
+with 49.5 uA at ss_cold (operating_point bench). The pass switch and the
+power-down path's switch are now hv PMOS devices whose wells sit on the
+pin, with their gates on ENB and EN. The running switch then has the pin
+voltage as drive at any supply, with no body effect. At 40 um it drops
+about 20 mV, and the pin sits at 1.979 V at ss_cold and 1.665 V at ff,
+3.6 V and 85 C (bias_op bench, schematic).
+
+1.7 Collector drops of the beta helpers
+---------------------------------------
+
+The beta helpers' collectors sat on VCC, at a Vce of 2.3 to 2.6 V with
+their bases on the reference's high-impedance node, and the reference
+diodes sat at two Vbe (1.57 to 1.72 V). A first fix fed the helper
+collectors from a rail one PMOS Vgs above BT, taken from the replica
+mirror. That rail depended on BT through the replica, and the loop locked
+in a low state with 46 uA reaching the reference. The helpers now return
+to VCC through hv NMOS drops gated by EN, sized near their
+zero-temperature-coefficient density so that the drop grows when hot, and
+each reference diode has a 0.4 V collector resistor. The largest Vce in the
+block is 1.45 V (xqr, whose base is on BT) and 1.35 V for a helper, both at
+ff, 3.6 V and 85 C (bias_op bench).
+
+1.8 Corner supply overridden in the loop bench
+----------------------------------------------
+
+The bias_loop deck set its own vdd of 3.3 V, which replaced the corner's
+supply, so its ss and ss_cold margins had been taken at 3.3 V. The line is
+gone. With the new block the margin is 77 to 82 degrees over the four
+corners.
+
+1.9 IREF pin recovery
+---------------------
+
+The wake-up budget gives the IREF pin 1 ns to return to its running level.
+It takes 3.3 ns at ff and 5.2 ns at ss (bias_op bench), because IREF alone
+recharges the reference node from 0 V. The budget's total still holds with
+this, and the wakeup bench measures the whole wake-up time at every corner.
+A start-up kick that would meet the 1 ns line is not built.
+
 2 VCO
 =====
 
@@ -112,6 +159,33 @@ set the clock's duty cycle. Two 1 mA followers a side bring sigma to 1.05
 to 1.26 degrees, still about twice the 3-sigma budget of 1.6 degrees. AC
 coupling of the clock or a duty-cycle trim is left to try.
 
+3.3 Hot tails above BVceo
+-------------------------
+
+The constant-swing line holds I·R constant for rsil, whose resistance rises
+about 0.31%/K, so the tail current falls when hot. The rppd drops under the
+tails then shrank, and the tails of DIV2, DIV3, div3_dummy and vco_buffer
+reached 1.6 to 1.85 V at 3.6 V and 85 C, over the 1.4 V that a device whose
+base hangs on a bias line may see. The drops under the CML tails and
+followers are now rsil, which hold their voltage as I·R does. DIV3's
+followers take rppd loads gated by DIV3_EN instead of BS tails, because no
+tail value fits 0.6 V of supply range plus the clock swing. The block
+benches then give at most 1.35 V on any tail (block_vce bench, 3.6 V and
+85 C, 3.0 V and -40 C, each at tt, ss and ff).
+
+3.4 DIV3 drive falls at ss
+--------------------------
+
+In the spectrum bench LO2 fell from 567 mVpp at tt to 263 mVpp at ss in
+the upper band. Stage by stage, DIV3's 4.8 GHz drive fell 30% and the
+mixer output 53%. DIV3's master latch carried 122 fF on its outputs, which
+put its pole near 4 GHz, below its own 4.8 GHz output. Its amplitude then
+followed I/C rather than the I·R that the constant-swing line holds, and at
+ss the current falls and the capacitance rises. The master caps are now
+60 fF and the first RC section 45 fF, which take back the third harmonic.
+LO2 reads 614 mVpp at tt and 323 mVpp at ss (spectrum bench, upper band),
+still short of 400 mVpp at ss.
+
 4 Mixer and buffers
 ===================
 
@@ -134,6 +208,33 @@ quad's third LO harmonic onto 14.4 GHz with opposite signs in I and Q, and
 the error grows with DIV3's delay. The mixer alone, with a pure 4.8 GHz
 drive, gives 0.03 degree. The quad_error row stays open until that
 harmonic is brought down by an order of magnitude.
+
+4.3 Lower-band loaded Q
+-----------------------
+
+The lower band's loaded Q was 2.8. The 39 ohm band switch sat in series
+with the 332 fF band capacitors, whose reactance at 9.6 GHz is 50 ohm, so
+the branch alone had a Q of 2.6, and LO2 was 440 mVpp at tt and 303 mVpp at
+ss. The switch is now 102 um wide (13.9 ohm at tt), its 33 fF of off
+capacitance is taken out of the upper-band cap_cmim (184 to 163 fF), and
+the loss rppd went from 3 to 6 kohm because the switch is now the larger
+loss at 9.6 GHz. The loaded Q is 4.24 at tt, 3.61 at ss and 4.89 at ff in
+the lower band, and 5.4 to 5.6 in the upper band (mixer_load bench).
+cap_cmim is about 81% of each node and HBT junctions 2.3%. A wider switch
+would bring its off capacitance past the 20% that the cap_cmim rule leaves.
+LO2 in the lower band reads 614 mVpp at tt and 394 mVpp at ss (spectrum
+bench).
+
+4.4 Nodes left floating in power-down
+-------------------------------------
+
+With BT and the follower bias clamped, the VCO core's bases, emitters and
+tail had only reverse junctions to either rail, and their power-down
+operating point moved by 0.45 to 0.61 V between solutions at a gmin of
+1e-12 and 1e-9. lo2_buffer's reference and tail floated the same way, and
+so did the mixer's and DIV3's emitters. NMOS clamps on ENB now hold the
+VCO core at VSS, PMOS switches on EN hold lo2_buffer's reference and tail
+at VCC, and the mixer's and DIV3's emitters are clamped to a rail.
 
 5 Benches
 =========
