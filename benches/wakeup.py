@@ -33,8 +33,9 @@ WAKE_STOP = 95e-9
 VCE_FROM = RELEASE + 20e-9
 
 # Integration settings shared by the tune runs and the whole run, because
-# the method alone moves the VCO frequency by about 0.2%.
-OPTIONS = ".options method=trap reltol=1e-3"
+# the method alone moves the VCO frequency by about 0.2%. KLU needs the
+# regular power-down operating point that every block now has.
+OPTIONS = ".options method=trap reltol=1e-3 klu"
 TMAX = "3p"
 
 # -----------------------------------------------------------------------------
@@ -117,28 +118,35 @@ class Tuner:
 
 def search(tuner):
     """Coarse code and VTUNE at which the VCO runs at the target, by secant
-    steps on VTUNE. A code whose window misses the target hands over to its
-    neighbour: more coarse capacitance lowers the frequency."""
+    steps on VTUNE. When the solution lies outside the middle 80% of VTUNE,
+    the neighbouring code toward it takes over: more coarse capacitance
+    lowers the frequency."""
     code = START_CODE
     visited = set()
     while code in CODES and code not in visited:
         visited.add(code)
         points = [(VTUNE_START, tuner.frequency(code, VTUNE_START))]
         points.append((0.9, tuner.frequency(code, 0.9)))
+        wanted = None
         for _ in range(SEARCH_RUNS):
             (v0, f0), (v1, f1) = points[-2], points[-1]
             if min(f0, f1) <= 0 or f0 == f1:
                 raise SimulationError(f"code {code}: the VCO does not run or does not tune")
             if abs(f1 / TARGET_HZ - 1) < TOLERANCE:
+                wanted = v1
                 break
-            guess = v1 + (TARGET_HZ - f1) * (v1 - v0) / (f1 - f0)
-            if not 0.0 <= guess <= VTUNE_FULL:
+            wanted = v1 + (TARGET_HZ - f1) * (v1 - v0) / (f1 - f0)
+            if not VTUNE_LOW / 2 <= wanted <= VTUNE_FULL - VTUNE_LOW / 2:
                 break
-            points.append((guess, tuner.frequency(code, guess)))
+            points.append((wanted, tuner.frequency(code, wanted)))
         vtune, hertz = points[-1]
         if abs(hertz / TARGET_HZ - 1) < TOLERANCE and VTUNE_LOW <= vtune <= VTUNE_HIGH:
             return code, vtune, hertz, tuner.count
-        code += -1 if hertz < TARGET_HZ else 1
+        if VTUNE_LOW <= wanted <= VTUNE_HIGH:
+            raise SimulationError(f"code {code}: the search did not converge in {SEARCH_RUNS} steps")
+        falling = (points[-1][1] - points[0][1]) * (points[-1][0] - points[0][0]) < 0
+        below = wanted < VTUNE_LOW
+        code += -1 if below == falling else 1
     raise SimulationError("no coarse code reaches 38.4 GHz inside the middle 80% of VTUNE")
 
 
