@@ -71,4 +71,21 @@ xrsd     stail    stcol    VSS      rsil w=4u l=14u             $ 27 ohm, 0.1 V
 xqst     stcol    BS       sdeg     VSS   npn13G2 Nx=8 selft={hbt_selft}
 xrst     sdeg     VSS      VSS      rppd w=1u l=1u m=8
 
+* ----------------------------------------------------------------------------
+* Power-down returns
+* ----------------------------------------------------------------------------
+* BS is clamped to VSS in power-down, which leaves these nodes one
+* junction below VCC on leakage alone. The bleeders tie them to VCC, at
+* 74 kohm for each off collector on the node, so that 10 nA of leakage
+* per collector moves the node by under 1 mV. While running, each one
+* carries part of its tail current, so the VCC current is unchanged.
+xblcp    VCC      clkp     VSS      rppd w=0.5u l=144u          $ 74 kohm, 17 uA running
+xblcn    VCC      clkn     VSS      rppd w=0.5u l=144u
+xblms    VCC      msense   VSS      rppd w=0.5u l=144u          $ 15 uA running
+xblmh    VCC      mhold    VSS      rppd w=0.5u l=144u
+xblmt    VCC      mtail    VSS      rppd w=0.5u l=144u          $ 29 uA running
+xblss    VCC      ssense   VSS      rppd w=0.5u l=144u
+xblsh    VCC      shold    VSS      rppd w=0.5u l=144u
+xblst    VCC      stail    VSS      rppd w=0.5u l=144u
+
 .ends div1

@@ -96,4 +96,21 @@ xrsd     stail    stcol    VSS      rsil w=1u l=21u             $ 156 ohm, 0.31 
 xqst     stcol    BS       sdeg     VSS   npn13G2 Nx=4 selft={hbt_selft}
 xrst     sdeg     VSS      VSS      rppd w=1u l=1u m=4
 
+* ----------------------------------------------------------------------------
+* Power-down returns
+* ----------------------------------------------------------------------------
+* BS is clamped to VSS in power-down, which leaves these nodes one
+* junction below VCC on leakage alone. The bleeders tie them to VCC, at
+* 74 kohm for each off collector on the node, so that 10 nA of leakage
+* per collector moves the node by under 1 mV. While running, each one
+* carries part of its tail current, so the VCC current is unchanged.
+xblcp    VCC      clkp     VSS      rppd w=0.5u l=72u           $ 37 kohm, two tails, 29 uA running
+xblcn    VCC      clkn     VSS      rppd w=0.5u l=72u
+xblms    VCC      msense   VSS      rppd w=0.5u l=72u           $ 37 kohm, two clock devices, 28 uA running
+xblmh    VCC      mhold    VSS      rppd w=0.5u l=72u
+xblmt    VCC      mtail    VSS      rppd w=0.5u l=144u          $ 74 kohm, 26 uA running
+xblss    VCC      ssense   VSS      rppd w=0.5u l=72u
+xblsh    VCC      shold    VSS      rppd w=0.5u l=72u
+xblst    VCC      stail    VSS      rppd w=0.5u l=144u
+
 .ends div2

@@ -54,4 +54,17 @@ xrrc     rtail    rcoll    VSS      rsil w=1u l=23u
 xqrt     rcoll    BS       rdeg     VSS   npn13G2 Nx=4 selft={hbt_selft}
 xrrt     rdeg     VSS      VSS      rppd w=1u l=1u m=4
 
+* ----------------------------------------------------------------------------
+* Power-down returns
+* ----------------------------------------------------------------------------
+* BS is clamped to VSS in power-down, which leaves these nodes one
+* junction below VCC on leakage alone. The bleeders tie them to VCC, at
+* 74 kohm for each off collector on the node, so that 10 nA of leakage
+* per collector moves the node by under 1 mV. While running, each one
+* carries part of its tail current, so the VCC current is unchanged.
+xblcp    VCC      clkp     VSS      rppd w=0.5u l=72u           $ 37 kohm, two tails
+xblcn    VCC      clkn     VSS      rppd w=0.5u l=72u
+xblrc    VCC      rcol     VSS      rppd w=0.5u l=18u           $ 9.4 kohm, eight clock devices, 98 uA running
+xblrt    VCC      rtail    VSS      rppd w=0.5u l=144u          $ 74 kohm
+
 .ends div2_dummy

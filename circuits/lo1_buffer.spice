@@ -23,4 +23,13 @@ xdegen  degen  VSS    VSS     rppd w=1u l=1u m=5
 xloadp  VCC    OUTP   VSS     rsil w=2u l=66.4u
 xloadn  VCC    OUTN   VSS     rsil w=2u l=66.4u
 
+* ----------------------------------------------------------------------------
+* Power-down returns
+* ----------------------------------------------------------------------------
+* BS is clamped to VSS in power-down, which leaves the emitters one
+* junction below VCC on leakage alone. The bleeder ties them to VCC, so
+* that 10 nA of tail collector leakage moves them by under 1 mV. While
+* running, it carries part of the tail current.
+xbleed  VCC    emit   VSS     rppd w=0.5u l=144u   $ 74 kohm, 15 uA running
+
 .ends lo1_buffer

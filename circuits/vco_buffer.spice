@@ -35,9 +35,10 @@ xrtn     tdn      VSS      VSS      rppd w=1u l=1u
 * ----------------------------------------------------------------------------
 * CML stage
 * ----------------------------------------------------------------------------
-* The common load resistor drops the output common mode by 0.2 V, which
-* keeps the pair's Vce under 1.6 V when both Vbe are large at -40 C.
-xrcl     VCC      vcl      VSS      rsil w=4u l=40u             $ 70 ohm
+* The common load resistor drops the output common mode by 0.27 V at
+* 3 mA, which keeps the pair's Vce under 1.6 V when both Vbe are large at
+* -40 C. The peak while switching is 1.57 V at ss, 3.0 V, -40 C.
+xrcl     VCC      vcl      VSS      rsil w=4u l=52u             $ 91 ohm
 xrla     vcl      VCON     VSS      rsil w=2u l=30u             $ 110 ohm, 0.33 V at 3 mA
 xrlb     vcl      VCOP     VSS      rsil w=2u l=30u
 xqa      VCON     fp       tail     VSS   npn13G2 Nx=3 selft={hbt_selft}          $ 0.5 mA an emitter at balance, fT 257 GHz (npn13G2 table, tt 27 C, 0.58 mA)
@@ -49,5 +50,17 @@ xctl     tail     VSS      cap_cmim w=10u l=10u                 $ 0.15 pF
 xrct     tail     tcol     VSS      rsil w=2u l=51u             $ 183 ohm, 0.55 V
 xqt      tcol     BS       tdeg     VSS   npn13G2 Nx=6 selft={hbt_selft}          $ 3 mA
 xrt      tdeg     VSS      VSS      rppd w=1u l=1u m=6
+
+* ----------------------------------------------------------------------------
+* Power-down returns
+* ----------------------------------------------------------------------------
+* BS is clamped to VSS in power-down, which leaves these nodes one
+* junction below VCC on leakage alone. The bleeders tie them to VCC, at
+* 74 kohm for each off collector on the node, so that 10 nA of leakage
+* per collector moves the node by under 1 mV. While running, each one
+* carries part of its tail current, so the VCC current is unchanged.
+xblfp    VCC      fp       VSS      rppd w=0.5u l=144u          $ 74 kohm, 11 uA running
+xblfn    VCC      fn       VSS      rppd w=0.5u l=144u
+xbltl    VCC      tail     VSS      rppd w=0.5u l=144u          $ 23 uA running
 
 .ends vco_buffer
