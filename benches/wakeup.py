@@ -33,9 +33,11 @@ WAKE_STOP = 95e-9
 VCE_FROM = RELEASE + 20e-9
 
 # Integration settings shared by the tune runs and the whole run, because
-# the method alone moves the VCO frequency by about 0.2%. KLU needs the
+# the method alone moves the VCO frequency by about 0.2%. Plain trapezoidal
+# integration rings on the bias turn-on at ss_cold and stops with a time
+# step too small, so xmu takes it 2% toward backward Euler. KLU needs the
 # regular power-down operating point that every block now has.
-OPTIONS = ".options method=trap reltol=1e-3 klu"
+OPTIONS = ".options method=trap xmu=0.49 reltol=1e-3 klu"
 TMAX = "3p"
 
 # -----------------------------------------------------------------------------
