@@ -86,12 +86,14 @@ def run(folder, name, text, waves=True):
 # Figures from the log
 # ----------------------------------------------------------------------------
 def difference(first, second):
-    """ngspice expression for v(first) - v(second), either of which may be ground."""
+    """ngspice expression for v(first) - v(second), either of which may be
+    ground. The control language's meas takes a vector, not an expression,
+    so callers give this to let first."""
     if second == "0":
         return f"v({first})"
     if first == "0":
-        return f"-v({second})"
-    return f"v({first},{second})"
+        return f"0-v({second})"
+    return f"v({first})-v({second})"
 
 
 def numbered(logged, prefix, count):

@@ -208,6 +208,7 @@ crdy ready 0 10f
 .control
 {stress.saves}
 {probes.save_lines(figures.WAKEUP_NODES)}
+save v.xiref.vlimit#branch
 run
 rusage totaltime
 {stress.measures}
@@ -231,11 +232,12 @@ class StressMeasures:
         self.saves = probes.save_lines(f"v({node})" for node in sorted(nodes - {"0"}))
         lines = []
         for number, (_, _, collector, emitter) in enumerate(self.devices):
-            lines.append(f"meas tran vce_{number:04d} max {difference(collector, emitter)}"
-                         f" from={VCE_FROM:.4g} to={WAKE_STOP:.4g}")
+            lines.append(f"let delta = {difference(collector, emitter)}")
+            lines.append(f"meas tran vce_{number:04d} max delta from={VCE_FROM:.4g} to={WAKE_STOP:.4g}")
         for number, (first, second) in enumerate(self.pairs):
+            lines.append(f"let delta = {difference(first, second)}")
             for kind in ("max", "min"):
-                lines.append(f"meas tran lv{kind}_{number:04d} {kind} {difference(first, second)}")
+                lines.append(f"meas tran lv{kind}_{number:04d} {kind} delta")
         self.measures = "\n".join(lines)
 
     def largest_vce(self, logged):
