@@ -77,7 +77,9 @@ def run(folder, name, text, waves=True):
     logged = log.read_text(errors="replace")
     if status.returncode != 0 or (waves and not result.exists()):
         raise SimulationError(f"{deck}: ngspice failed (exit {status.returncode}), see {log}")
-    if re.search(r"timestep too small|singular matrix|simulation interrupted|no convergence", logged, re.I):
+    # A singular matrix met during gmin stepping is a warning; these are not.
+    if re.search(r"timestep too small|simulation\(s\) aborted|simulation interrupted|"
+                 r"could not be simulated|op failed", logged, re.I):
         raise SimulationError(f"{deck}: the run stopped early or failed to converge, see {log}")
     return (raw.read(result) if waves else None), logged
 

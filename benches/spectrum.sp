@@ -53,7 +53,6 @@ cl6 lo2_in 0 50f
 cl7 lo2_qp 0 50f
 cl8 lo2_qn 0 50f
 
-.options rshunt=1e10 gmin=1e-10
 .tran 1p 8n 0 1p
 .control
 save v(lo2_ip) v(lo2_in) v(lo2_qp) v(lo2_qn) v(lo1_ip) v(lo1_in) v(lo1_qp) v(lo1_qn)

@@ -251,49 +251,76 @@ down the nodes that power-down leaves floating.
 5.2 CPU time of the wake-up run
 -------------------------------
 
-One wake-up run was budgeted at 12 CPU-minutes. The first
-whole-macro run at tt took 26 s of CPU a simulated nanosecond at reltol
-1e-4 and a 1 ps step. reltol 1e-3 with a 3 ps step gave the same VCO
-frequency within 0.5% over the first 12 ns and cut that stretch to 8 s a
-nanosecond, but the running chain costs more: a 95 ns run at tt was
-stopped after 67 CPU-minutes, before its end. No wake-up run at ss has
-finished, so the timed ss run of the review is still to be made. In the
-first clean-clone CI run the six wake-up runs at tt, ss and ff had used
-about 35 CPU-minutes each after 40 minutes, and they were stopped by hand
-because the bench limit of 80 minutes would have cut them. The limit is
-now 100 minutes, which keeps a whole CI run under its 120 minutes only
-because the eight runs go side by side on eight cores. Self-heating off
-would save about a quarter (12 ns of the same deck, 128 s against 165 s),
-but the bench keeps it on, because the VCO's thermal settling belongs to
-the wake-up time. Not yet tried: a profile of where ngspice spends the
-time, trapezoidal integration over a whole run, and fewer saved nodes.
-The spectrum bench keeps a 1 ps step, and reads the same image and phase
-within 0.1 dB and 0.1 degree as with 0.5 ps and reltol 1e-4.
+One wake-up run was first budgeted at 12 CPU-minutes and took about 93 on
+an idle core. Its settings were compared on 25 ns slices of the run at tt
+in the upper band (PD released at 5 ns), with frequencies and swings taken
+over the last 5 ns against a fine-step reference (gear, reltol 1e-4,
+0.5 ps). The machine carried six to nine other simulations during these
+runs, so the CPU times are a comparison among themselves, not idle-core
+figures. The table below gives them (schematic, /usr/bin/time user time).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Settings
+     - CPU s
+     - VCO against the reference
+     - LO1 and LO2 swing against the reference
+   * - gear, reltol 1e-4, 0.5 ps (reference)
+     - 1962
+     - 38.353 GHz
+     - 705.7 and 565.8 mVpp
+   * - trapezoidal, reltol 1e-3, 3 ps
+     - 718
+     - -0.19%
+     - within 0.1%
+   * - as above, xtrtol 7
+     - 437
+     - -0.81%
+     - within 0.4%
+   * - trapezoidal, self-heating off in the divider chain
+     - 521
+     - -0.19%
+     - -3.0 and -2.4%
+
+xtrtol 7 moves the frequency four times as far as the trapezoidal method
+itself and is not used. Self-heating off in the divider chain lowers every
+CML swing by 2.4 to 3.0%, which is more than a tenth of the function rows'
+margin at ss, so self-heating stays on in every block. The bias and
+power-down repairs then gave a regular operating point, and KLU took the
+same slice (with the repaired blocks) from 642 to 441 CPU-seconds with the
+VCO frequency and every swing unchanged within 0.1 mV. The wake-up bench
+therefore runs trapezoidal integration with KLU, and its tune runs use the
+same settings because the method moves the frequency.
 
 5.3 Time step failure at ss_cold
 --------------------------------
 
-Both wake-up runs at ss_cold stop 1.6 ns after release with a time step
-too small in the tail of the VCO's bias follower, while the bias line
-rises from zero at -40 C. Self-heating off does not help. In a 9 ns copy
-of the run, trapezoidal integration at reltol 1e-3 and gear at reltol 1e-4
-both pass that point, in 87 s and 178 s. The bench has not been switched,
-because neither setting has been run over the whole 95 ns at every corner,
-and the ss_cold rows of the wake-up bench stay open.
+With the repaired bias block, the trapezoidal run at ss_cold stopped 1.84 ns
+after release with a time step too small in the BT beta helper, at the
+moment the reference turns on at -40 C. Gear integration, self-heating off,
+and trapezoidal integration with xmu of 0.45 or 0.49 all pass the same 12 ns
+copy of the run. Plain trapezoidal integration has no damping, and the
+helper's turn-on at -40 C rings in it. The bench runs xmu 0.49, the
+smallest damping of those tried.
 
 5.4 READY too early in co-simulation
 ------------------------------------
 
-In a 45 ns copy of the wake-up run at ss in the lower band, READY rose
-22 ns after release instead of 50 to 60 ns. A digital-only deck with the
-same compiled sequencer shows the cause: with a 0.1 ns analog step READY
-rises 52 ns after release, and with a 10 ps or 1 ps step 22 ns after it.
-The co-simulated sequencer then counts some clock edges more than once,
-most likely when ngspice rejects a time step, because d_cosim cannot step
-Icarus back. The sequencer's own Icarus bench gives the right timing. Until
-this is mended, READY's timing and the band-change order in the
-whole-macro runs are not to be trusted, although the band outputs during
-wake-up follow the band latch and are right.
+READY rose 22 ns after release in the whole-macro runs instead of 50 to
+60 ns. The adc_bridges into the co-simulated sequencer had thresholds at
+0.4 and 0.8 V, so every clock edge passed through an unknown state, and
+Icarus counted 0 to x and x to 1 as two rising edges at fine analog steps.
+Every bridge into the sequencer now has one threshold at half of VDDL, and
+the wakeup bench prints READY's delay after release (ready_delay_ns).
+
+5.5 Power-down current of the gated DIV3
+----------------------------------------
+
+DIV3's clock followers were given resistor loads switched by DIV3_EN, to
+keep their Vce under 1.4 V. In power-down the sequencer holds DIV3_EN at
+the band, so in the upper band those loads drew 2.75 mA at ff and 85 C
+(powerdown bench), against the 0.09 uA the macro drew before.
 
 6 Whole macro
 =============
