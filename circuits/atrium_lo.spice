@@ -32,8 +32,8 @@ xw_d2ip  d2ip   VSS  cparasitic c=34.5f
 xw_d2in  d2in   VSS  cparasitic c=34.5f
 xw_d2qp  d2qp   VSS  cparasitic c=34.5f
 xw_d2qn  d2qn   VSS  cparasitic c=34.5f
-xdiv3    VCC VSS BS D3EN D3ENB d2ip d2in d3p d3n div3
-xdiv3d   VCC VSS BS D3EN D3ENB d2qp d2qn div3_dummy
+xdiv3    VCC VSS BS EN D3EN D3ENB d2ip d2in d3p d3n div3
+xdiv3d   VCC VSS BS EN D3EN D3ENB d2qp d2qn div3_dummy
 
 * div3 to mixers, 150 um
 xw_d3p   d3p    VSS  cparasitic c=22.5f

@@ -2,7 +2,7 @@
 * div3.spice  gated CML divider by two with RC low-pass output
 * ============================================================================
 
-.subckt div3 VCC VSS BS D3EN D3ENB CKP CKN OP ON
+.subckt div3 VCC VSS BS EN D3EN D3ENB CKP CKN OP ON
 
 * ----------------------------------------------------------------------------
 * Bias gate
@@ -20,11 +20,15 @@ xqfp     VCC      CKP      clkp     VSS   npn13G2 Nx=1 selft={hbt_selft}        
 xqfn     VCC      CKN      clkn     VSS   npn13G2 Nx=1 selft={hbt_selft}
 
 * Resistor loads rather than BS tails, because a tail under the follower
-* would pass 1.4 V Vce at 3.6 V and 85 C. The switch gates them with D3EN.
+* would pass 1.4 V Vce at 3.6 V and 85 C. Two switches in series gate them
+* with D3EN and EN: in power-down D3EN follows the band, and the loads must
+* not draw from VCC there.
 xrfp     clkp     foffp    VSS      rppd w=1u l=15.4u             $ 4.2 kohm, 0.5 mA at tt
 xrfn     clkn     foffn    VSS      rppd w=1u l=15.4u
-xmfp     foffp    D3EN     VSS      VSS   sg13_hv_nmos w=4u l=0.45u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xmfn     foffn    D3EN     VSS      VSS   sg13_hv_nmos w=4u l=0.45u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmfp     foffp    D3EN     fenp     VSS   sg13_hv_nmos w=8u l=0.45u ng=2 as=1.2p ad=2.4p ps=8.6u pd=17.2u
+xmfn     foffn    D3EN     fenn     VSS   sg13_hv_nmos w=8u l=0.45u ng=2 as=1.2p ad=2.4p ps=8.6u pd=17.2u
+xmfpe    fenp     EN       VSS      VSS   sg13_hv_nmos w=8u l=0.45u ng=2 as=1.2p ad=2.4p ps=8.6u pd=17.2u
+xmfne    fenn     EN       VSS      VSS   sg13_hv_nmos w=8u l=0.45u ng=2 as=1.2p ad=2.4p ps=8.6u pd=17.2u
 
 * ----------------------------------------------------------------------------
 * Master latch, transparent while CKP is high

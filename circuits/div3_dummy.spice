@@ -2,7 +2,7 @@
 * div3_dummy.spice  gated copy of the div3 clock input
 * ============================================================================
 
-.subckt div3_dummy VCC VSS BS D3EN D3ENB CKP CKN
+.subckt div3_dummy VCC VSS BS EN D3EN D3ENB CKP CKN
 
 * ----------------------------------------------------------------------------
 * Bias gate, as in div3
@@ -20,8 +20,10 @@ xqfn     VCC      CKN      clkn     VSS   npn13G2 Nx=1 selft={hbt_selft}
 * resistor loads, gated, as in div3
 xrfp     clkp     foffp    VSS      rppd w=1u l=15.4u
 xrfn     clkn     foffn    VSS      rppd w=1u l=15.4u
-xmfp     foffp    D3EN     VSS      VSS   sg13_hv_nmos w=4u l=0.45u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xmfn     foffn    D3EN     VSS      VSS   sg13_hv_nmos w=4u l=0.45u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmfp     foffp    D3EN     fenp     VSS   sg13_hv_nmos w=8u l=0.45u ng=2 as=1.2p ad=2.4p ps=8.6u pd=17.2u
+xmfn     foffn    D3EN     fenn     VSS   sg13_hv_nmos w=8u l=0.45u ng=2 as=1.2p ad=2.4p ps=8.6u pd=17.2u
+xmfpe    fenp     EN       VSS      VSS   sg13_hv_nmos w=8u l=0.45u ng=2 as=1.2p ad=2.4p ps=8.6u pd=17.2u
+xmfne    fenn     EN       VSS      VSS   sg13_hv_nmos w=8u l=0.45u ng=2 as=1.2p ad=2.4p ps=8.6u pd=17.2u
 
 * ----------------------------------------------------------------------------
 * Clock pair copy

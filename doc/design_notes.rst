@@ -320,7 +320,10 @@ the wakeup bench prints READY's delay after release (ready_delay_ns).
 DIV3's clock followers were given resistor loads switched by DIV3_EN, to
 keep their Vce under 1.4 V. In power-down the sequencer holds DIV3_EN at
 the band, so in the upper band those loads drew 2.75 mA at ff and 85 C
-(powerdown bench), against the 0.09 uA the macro drew before.
+(powerdown bench), against the 0.09 uA the macro drew before. Each load
+switch now has a second switch in series, gated by EN, and DIV3 and its
+dummy take EN as a port. The powerdown bench then reads 0.219 uA at ff and
+85 C, of which 0.177 uA from VCC, still without the sequencer's gates.
 
 6 Whole macro
 =============
