@@ -302,7 +302,10 @@ moment the reference turns on at -40 C. Gear integration, self-heating off,
 and trapezoidal integration with xmu of 0.45 or 0.49 all pass the same 12 ns
 copy of the run. Plain trapezoidal integration has no damping, and the
 helper's turn-on at -40 C rings in it. The bench runs xmu 0.49, the
-smallest damping of those tried.
+smallest damping of those tried. On the 25 ns slice at tt with KLU it moves
+the VCO frequency by +0.05%, the VCO buffer's swing by -3.2% (780 to
+754 mVpp, where 400 mVpp is needed) and the LO1 and LO2 swings by less than
+0.5%.
 
 5.4 READY too early in co-simulation
 ------------------------------------
