@@ -118,6 +118,27 @@ class Tuner:
         return hertz
 
 
+def next_vtune(points):
+    """Inverse quadratic interpolation through the three points nearest the
+    target, which follows the varactor's bent curve; a secant step through
+    the last two where the three give no single answer."""
+    (v0, f0), (v1, f1) = points[-2], points[-1]
+    secant = v1 + (TARGET_HZ - f1) * (v1 - v0) / (f1 - f0)
+    if len(points) < 3:
+        return secant
+    nearest = sorted(points, key=lambda point: abs(point[1] - TARGET_HZ))[:3]
+    (va, fa), (vb, fb), (vc, fc) = nearest
+    if len({fa, fb, fc}) < 3:
+        return secant
+    target = TARGET_HZ
+    guess = (va * (target - fb) * (target - fc) / ((fa - fb) * (fa - fc))
+             + vb * (target - fa) * (target - fc) / ((fb - fa) * (fb - fc))
+             + vc * (target - fa) * (target - fb) / ((fc - fa) * (fc - fb)))
+    low, high = min(va, vb, vc), max(va, vb, vc)
+    span = high - low
+    return guess if low - span <= guess <= high + span else secant
+
+
 def search(tuner):
     """Coarse code and VTUNE at which the VCO runs at the target, by secant
     steps on VTUNE. When the solution lies outside the middle 80% of VTUNE,
@@ -137,7 +158,7 @@ def search(tuner):
             if abs(f1 / TARGET_HZ - 1) < TOLERANCE:
                 wanted = v1
                 break
-            wanted = v1 + (TARGET_HZ - f1) * (v1 - v0) / (f1 - f0)
+            wanted = next_vtune(points)
             if not VTUNE_LOW / 2 <= wanted <= VTUNE_FULL - VTUNE_LOW / 2:
                 break
             points.append((wanted, tuner.frequency(code, wanted)))
