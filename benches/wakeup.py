@@ -26,7 +26,7 @@ START_CODE = 1
 # Tune runs start in the running state, so only the VCO's own start-up and
 # the last of its thermal settling are left; the frequency is read late.
 TUNE_STOP = 12e-9
-TUNE_WINDOW = 3e-9
+TUNE_WINDOW = 2e-9
 
 RELEASE = figures.RELEASE
 WAKE_STOP = 95e-9
@@ -38,7 +38,12 @@ VCE_FROM = RELEASE + 20e-9
 # step too small, so xmu takes it 2% toward backward Euler. KLU needs the
 # regular power-down operating point that every block now has.
 OPTIONS = ".options method=trap xmu=0.49 reltol=1e-3 klu"
-TMAX = "3p"
+
+# The trapezoidal phase error grows with the square of the step, so the tune
+# runs, whose few devices would let the step grow to 1.3 ps, take the step
+# that the whole macro's own accuracy sets (0.65 to 0.7 ps at tt). Left to
+# their own step they read the VCO 0.6% below the whole run.
+TMAX = "0.7p"
 
 # -----------------------------------------------------------------------------
 # Tune search: VCO, bias, buffer and DIV1 with its own loads
