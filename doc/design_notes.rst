@@ -328,6 +328,21 @@ switch now has a second switch in series, gated by EN, and DIV3 and its
 dummy take EN as a port. The powerdown bench then reads 0.219 uA at ff and
 85 C, of which 0.177 uA from VCC, still without the sequencer's gates.
 
+5.6 Tune runs on their own time step
+------------------------------------
+
+The first tune search put the VCO at 38.399 GHz with its bias, buffer and
+DIV1 at tt, yet the whole macro at the same code and VTUNE ran at
+38.639 GHz, 0.63% high, so LO2 missed 14.4 GHz by more than 0.1%. Both
+runs used the same integration settings, but not the same step: the tune
+deck's few devices let the step grow to about 1.3 ps, the whole macro's own
+accuracy holds it near 0.68 ps, and the trapezoidal phase error grows with
+the square of the step. The same tune run read 38.396 GHz at its own step,
+38.661 GHz at 0.65 ps and 38.708 GHz at 0.4 ps, which extrapolates to
+38.74 GHz at zero step. The tune runs and the whole run now share a step
+limit of 0.7 ps, so their numerical errors match, and the whole run reads
+the VCO about 0.25% below its zero-step frequency at tt.
+
 6 Whole macro
 =============
 
