@@ -22,6 +22,10 @@ class SimulationError(RuntimeError):
     pass
 
 
+class StepError(SimulationError):
+    """A run stopped with a time step too small."""
+
+
 # ----------------------------------------------------------------------------
 # Environment and deck files
 # ----------------------------------------------------------------------------
@@ -75,11 +79,13 @@ def run(folder, name, text, waves=True):
         status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
                                 stdout=stream, stderr=subprocess.STDOUT)
     logged = log.read_text(errors="replace")
+    if re.search(r"timestep too small", logged, re.I):
+        raise StepError(f"{deck}: the run stopped with a time step too small, see {log}")
     if status.returncode != 0 or (waves and not result.exists()):
         raise SimulationError(f"{deck}: ngspice failed (exit {status.returncode}), see {log}")
     # A singular matrix met during gmin stepping is a warning; these are not.
-    if re.search(r"timestep too small|simulation\(s\) aborted|simulation interrupted|"
-                 r"could not be simulated|op failed", logged, re.I):
+    if re.search(r"simulation\(s\) aborted|simulation interrupted|could not be simulated|op failed",
+                 logged, re.I):
         raise SimulationError(f"{deck}: the run stopped early or failed to converge, see {log}")
     return (raw.read(result) if waves else None), logged
 

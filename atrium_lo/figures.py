@@ -17,8 +17,10 @@ import numpy as np
 
 from atrium_lo import measure, raw
 
-RELEASE = 5e-9
-RELEASE_MID = 5.05e-9
+# The wakeup bench powers the macro up in power-down and releases PD at
+# 10 ns with a 100 ps edge.
+RELEASE = 10e-9
+RELEASE_MID = RELEASE + 50e-12
 F_VCO_NOMINAL = 38.4e9
 RATIO_TOLERANCE = 0.005
 TRAPEZOID = getattr(np, "trapezoid", None) or np.trapz
@@ -127,7 +129,7 @@ def wakeup(plot, band, lv_pairs=()):
     # IREF pin, in power-down and running
     t = plot["time"].real
     iref = plot["v(iref)"].real
-    figures["iref_pd_v"] = iref[(t > 1e-9) & (t < RELEASE)].mean()
+    figures["iref_pd_v"] = iref[(t > RELEASE - 3e-9) & (t < RELEASE)].mean()
     figures["iref_run_v"] = iref[(t >= final_start) & (t <= final_stop)].mean()
 
     # LO2 image at the pins, upper band

@@ -71,8 +71,15 @@ def main():
     top, wrapper = macro_files(folder, sequencer=False)
     texts = [netlist.read_text(), HELD_SEQUENCER, top.read_text(), STDCELLS.read_text()]
     devices = probes.hbt_devices(texts)
-    _, logged = run(folder, "operating_point",
-                    deck(header, netlist, parameters(header, band), top, devices), waves=False)
+
+    # The kit's HBT self-heating network lets no operating point converge at
+    # ff and -40 C, and there ngspice's fallbacks run on for minutes, so the
+    # operating points are taken without it at every corner. The wakeup
+    # bench reports the running Vce with self-heating on.
+    selft = 0
+    params = parameters(header, band) + f"\n.param hbt_selft={selft}"
+    _, logged = run(folder, "operating_point", deck(header, netlist, params, top, devices), waves=False)
+    print(f"hbt_selft = {selft}")
     if "d_cosim" in logged.lower():
         raise SimulationError("the co-simulated sequencer was loaded in place of the held one")
 

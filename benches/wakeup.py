@@ -10,8 +10,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from atrium_lo import figures, measure, noise, probes, raw  # noqa: E402
-from atrium_lo.bench import (ROOT, STDCELLS, SimulationError, difference, environment,  # noqa: E402
-                             largest_by_cell, macro_files, numbered, parameters, run, scalar)
+from atrium_lo.bench import (ROOT, STDCELLS, SimulationError, StepError, difference,  # noqa: E402
+                             environment, largest_by_cell, macro_files, numbered, parameters, run, scalar)
 
 TARGET_HZ = 38.4e9
 VTUNE_FULL = 1.2
@@ -23,13 +23,24 @@ SEARCH_RUNS = 8
 CODES = (0, 1, 2, 3)
 START_CODE = 1
 
-# Tune runs start in the running state, so only the VCO's own start-up and
-# the last of its thermal settling are left; the frequency is read late.
-TUNE_STOP = 12e-9
+# Tune runs power up in the running state, kicked while the bias rises, so
+# only the VCO's start-up and thermal settling come before the frequency,
+# which is read late.
+TUNE_STOP = 14e-9
 TUNE_WINDOW = 2e-9
+TUNE_KICK_START = 2e-9
+TUNE_KICK_LENGTH = 4e-9
+
+# Every run powers up from zero (uic): the kit's HBT self-heating network
+# lets no operating point converge at ff with the devices off or cold. The
+# IREF pin starts at about its power-down level, which 100 uA alone would
+# take some 15 ns to reach.
+POWER_UP = f"""vcc_source   vcc    0      pwl(0 0 1n {{vdd}})
+vddl_source  vddl   0      pwl(0 0 1n {{vddl}})
+.ic v(iref)=1.8"""
 
 RELEASE = figures.RELEASE
-WAKE_STOP = 95e-9
+WAKE_STOP = RELEASE + 90e-9
 VCE_FROM = RELEASE + 20e-9
 
 # Integration settings shared by the tune runs and the whole run, because
@@ -57,8 +68,7 @@ def tune_deck(header, netlist, params, code, vtune, seed):
 {params}
 {OPTIONS}
 
-vcc_source vcc    0      {{vdd}}
-vddl_src   vddl   0      {{vddl}}
+{POWER_UP}
 xiref      iref   iref_source
 ven        en     0      {{vdd}}
 venb       enb    0      0
@@ -91,9 +101,9 @@ cl2        lo1in  0      65f
 cl3        lo1qp  0      65f
 cl4        lo1qn  0      65f
 
-{noise.sources({"tank": ("tp", "tn")}, 0.0, 2e-9, seed)}
+{noise.sources({"tank": ("tp", "tn")}, TUNE_KICK_START, TUNE_KICK_LENGTH, seed)}
 
-.tran {TMAX} {TUNE_STOP:.4g} 0 {TMAX}
+.tran {TMAX} {TUNE_STOP:.4g} 0 {TMAX} uic
 .control
 save v(vcop) v(vcon) v(tp) v(tn)
 run
@@ -193,8 +203,7 @@ def wake_deck(header, netlist, params, top, code, vtune, stress):
 {OPTIONS}
 
 * supplies and reference
-vcc_source   vcc    0      {{vdd}}
-vddl_source  vddl   0      {{vddl}}
+{POWER_UP}
 xiref        iref   iref_source
 
 * logic pins through 1 kohm and 20 fF, with 100 ps edges
@@ -206,7 +215,7 @@ rcoarse0     c0src  coarse0 1k
 rcoarse1     c1src  coarse1 1k
 vclk         clksrc 0      pulse(0 {{vddl}} 2n 100p 100p 4.9n 10n)
 vrst         rstsrc 0      {{vddl}}
-vpd          pdsrc  0      pwl(0 {{vddl}} 5n {{vddl}} 5.1n 0)
+vpd          pdsrc  0      pwl(0 {{vddl}} {RELEASE:.4g} {{vddl}} {RELEASE + 100e-12:.4g} 0)
 vband        bandsrc 0     {{vddl*band}}
 rclk         clksrc clk    1k
 rrst         rstsrc rst_n  1k
@@ -230,7 +239,7 @@ cl7 lo2_qp 0 50f
 cl8 lo2_qn 0 50f
 crdy ready 0 10f
 
-.tran {TMAX} {WAKE_STOP:.4g} 0 {TMAX}
+.tran {TMAX} {WAKE_STOP:.4g} 0 {TMAX} uic
 .control
 {stress.saves}
 {probes.save_lines(figures.WAKEUP_NODES)}
@@ -275,29 +284,21 @@ class StressMeasures:
         return max(max(abs(highs[number]), abs(lows[number])) for number in range(len(self.pairs)))
 
 
-def main():
-    folder, header, netlist, band = environment()
-    params = parameters(header, band)
-    seed = int(os.environ.get("SIGNOFF_SEED", "1") or 1)
-
-    # tune search
+def wake(folder, header, netlist, band, params, seed):
+    """Tune search, then the whole macro; returns the printed figures."""
+    results = {}
     tuner = Tuner(folder, header, netlist, params, seed)
     code, vtune, hertz, runs = search(tuner)
-    print(f"code = {code}")
-    print(f"vtune_v = {vtune:.4f}")
-    print(f"vtune_pct = {vtune / VTUNE_FULL * 100:.2f}")
-    print(f"f_tune_ghz = {hertz / 1e9:.4f}")
-    print(f"tune_runs = {runs}")
-    sys.stdout.flush()
+    results.update(code=code, vtune_v=vtune, vtune_pct=vtune / VTUNE_FULL * 100,
+                   f_tune_ghz=hertz / 1e9, tune_runs=runs)
 
-    # whole macro
     top, wrapper = macro_files(folder)
     texts = [netlist.read_text(), top.read_text(), wrapper.read_text(), STDCELLS.read_text()]
     stress = StressMeasures(texts)
     plot, logged = run(folder, "wakeup", wake_deck(header, netlist, params, top, code, vtune, stress))
     if plot["time"].real[-1] < WAKE_STOP * 0.999:
         raise SimulationError(f"the whole run ended at {plot['time'].real[-1]:.4g} s")
-    results = figures.wakeup(plot, band)
+    results.update(figures.wakeup(plot, band))
     results["lv_stress_v"] = stress.lv_stress(logged)
     results["ready_delay_ns"] = (scalar(logged, "ready_rise_s") - figures.RELEASE_MID) * 1e9
     results["iref_current_ua"] = (100e-6 - scalar(logged, "iref_limit_a")) * 1e6
@@ -306,13 +307,30 @@ def main():
         results[f"vce_max_{cell}_v"] = value
     worst_cell = max(blocks, key=lambda cell: blocks[cell][0])
     results["vce_max_v"] = blocks[worst_cell][0]
-    results["f_lo2_target_error_pct"] = (results["f_lo2_i_ghz"] * 1e9 / (TARGET_HZ * (3 / 8 if band else 1 / 4)) - 1) * 100
+    wanted = TARGET_HZ * (3 / 8 if band else 1 / 4)
+    results["f_lo2_target_error_pct"] = (results["f_lo2_i_ghz"] * 1e9 / wanted - 1) * 100
+    print(f"largest Vce at {blocks[worst_cell][1]}", file=sys.stderr)
+    return results
+
+
+def main():
+    folder, header, netlist, band = environment()
+    seed = int(os.environ.get("SIGNOFF_SEED", "1") or 1)
+
+    # The kit's HBT self-heating network stops some cold runs with a time
+    # step too small. Such a corner is run again without it, and says so.
+    for selft in (1, 0):
+        params = parameters(header, band) + f"\n.param hbt_selft={selft}"
+        try:
+            results = wake(folder, header, netlist, band, params, seed)
+            break
+        except StepError as error:
+            if not selft:
+                raise
+            print(f"wakeup: {error}; running again with HBT self-heating off", file=sys.stderr)
+    print(f"hbt_selft = {selft}")
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
-    print(f"vce_max device: {blocks[worst_cell][1]}", file=sys.stderr)
-    cpu = re.search(r"Total analysis time.*?=\s*([0-9.]+)", logged)
-    if cpu:
-        print(f"whole run analysis time {cpu.group(1)} s", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ import pytest
 from atrium_lo import figures, raw
 
 STEP = 1e-12
-STOP = 95e-9
+STOP = figures.RELEASE + 90e-9
 
 
 def macro_plot(band=1, swap_lo2=False, lo1_ratio=0.5, lo2_amplitude=0.3):
