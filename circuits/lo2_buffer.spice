@@ -1,5 +1,5 @@
 * ============================================================================
-* lo2_buffer.spice  LO2 output stage behind two RC high-pass sections
+* lo2_buffer.spice  LO2 output stage with capacitive emitter degeneration
 * ============================================================================
 
 .subckt lo2_buffer VCC VSS BS EN ENB INP INN OUTP OUTN
@@ -18,30 +18,36 @@ xrefoff refbot EN     VSS     VSS  sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3
 xrefpd  ref    EN     VCC     VCC  sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * ----------------------------------------------------------------------------
-* High-pass sections
+* High-pass section
 * ----------------------------------------------------------------------------
-* 75 fF and 338 ohm each, 6.2 GHz, rppd of 25 um2
-* The sections run at about the impedance of the LC load, so that they set
-* its loaded Q together with the mixer's own rppd. At a higher impedance the
-* output stage's input capacitance would divide the signal down instead.
-xhp1p   INP    midp   cap_cmim w=7.02u l=7.02u
-xhp1n   INN    midn   cap_cmim w=7.02u l=7.02u
-xsh1p   midp   ref    VSS     rppd w=4.5u l=5.6u
-xsh1n   midn   ref    VSS     rppd w=4.5u l=5.6u
-xhp2p   midp   basep  cap_cmim w=7.02u l=7.02u
-xhp2n   midn   basen  cap_cmim w=7.02u l=7.02u
-xsh2p   basep  ref    VSS     rppd w=4.5u l=5.6u
-xsh2n   basen  ref    VSS     rppd w=4.5u l=5.6u
+* 75 fF and 338 ohm, 6.2 GHz, rppd of 25 um2
+* One section only, with the bases on its shunt node. A second section
+* would divide against the pair's input capacitance and halve the drive,
+* so its share of the image rejection is taken by the emitter capacitor.
+xhpp    INP    basep  cap_cmim w=7.02u l=7.02u
+xhpn    INN    basen  cap_cmim w=7.02u l=7.02u
+xshp    basep  ref    VSS     rppd w=4.5u l=5.6u
+xshn    basen  ref    VSS     rppd w=4.5u l=5.6u
 
 * ----------------------------------------------------------------------------
 * Output stage
 * ----------------------------------------------------------------------------
 * Nx=2 for 2.5 mA, 1.25 mA per emitter at fT 320 GHz (npn13G2 table, tt 27 C, 1.25 mA)
-xswp    OUTN   basep  emit    VSS  npn13G2 Nx=2 selft={hbt_selft}
-xswn    OUTP   basen  emit    VSS  npn13G2 Nx=2 selft={hbt_selft}
+xswp    OUTN   basep  emitp   VSS  npn13G2 Nx=2 selft={hbt_selft}
+xswn    OUTP   basen  emitn   VSS  npn13G2 Nx=2 selft={hbt_selft}
 
-* 264 ohm, takes 0.66 V off the tail's Vce
-xdrop   emit   tail   VSS     rsil w=2u l=74u
+* 528 ohm each, takes 0.66 V off the tail's Vce
+xdropp  emitp  tail   VSS     rsil w=2u l=149u
+xdropn  emitn  tail   VSS     rsil w=2u l=149u
+
+* 150 fF between the emitters
+* The degeneration falls away with frequency, so the pair rejects the
+* 4.8 GHz image while 14.4 GHz sees most of its gm. Its corner rises with
+* gm when cold, where the image needs it most. A larger capacitor adds
+* slow-corner swing but lets the ff image through, because the pair limits
+* there and the 24 GHz tone at its input mixes down onto 4.8 GHz.
+xdegcap emitp  emitn  cap_cmim w=10u l=10u
+
 xtail   tail   BS     degen   VSS  npn13G2 Nx=5 selft={hbt_selft}
 xtailpd tail   EN     VCC     VCC  sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xdegen  degen  VSS    VSS     rppd w=1u l=1u m=5

@@ -70,14 +70,15 @@ xquad4  OUTP   LON    colb    VSS  npn13G2 Nx=1 selft={hbt_selft}
 xindp   VCC    OUTP   inductor_q l=0.5n q=10 f0=9.6g
 xindn   VCC    OUTN   inductor_q l=0.5n q=10 f0=9.6g
 
-* 163 fF, tunes 14.4 GHz with the band switch off and the lo2_buffer input
-xtankp  OUTP   VCC    cap_cmim w=10.39u l=10.39u
-xtankn  OUTN   VCC    cap_cmim w=10.39u l=10.39u
+* 175 fF, tunes 14.4 GHz with the band switch off and the lo2_buffer input
+xtankp  OUTP   VCC    cap_cmim w=10.77u l=10.77u
+xtankn  OUTN   VCC    cap_cmim w=10.77u l=10.77u
 
-* 6 kohm, loaded Q 5.5 at 14.4 GHz with the lo2_buffer input
-* It stays high because the band switch is the larger loss at 9.6 GHz.
-xlossp  OUTP   VCC    VSS     rppd w=1u l=22.8u
-xlossn  OUTN   VCC    VSS     rppd w=1u l=22.8u
+* 1.7 kohm, loaded Q 5.6 at 14.4 GHz with the lo2_buffer input
+* The lo2_buffer input has a single high-pass section and loads the tank
+* lightly, so this resistor now sets most of the upper-band loss.
+xlossp  OUTP   VCC    VSS     rppd w=2u l=12.6u
+xlossn  OUTN   VCC    VSS     rppd w=2u l=12.6u
 
 * ----------------------------------------------------------------------------
 * Band capacitor
