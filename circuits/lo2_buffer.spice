@@ -36,9 +36,9 @@ xshn    basen  ref    VSS     rppd w=4.5u l=5.6u
 xswp    OUTN   basep  emitp   VSS  npn13G2 Nx=2 selft={hbt_selft}
 xswn    OUTP   basen  emitn   VSS  npn13G2 Nx=2 selft={hbt_selft}
 
-* 528 ohm each, takes 0.66 V off the tail's Vce
-xdropp  emitp  tail   VSS     rsil w=2u l=149u
-xdropn  emitn  tail   VSS     rsil w=2u l=149u
+* 552 ohm each, takes 0.69 V off the tail's Vce
+xdropp  emitp  tail   VSS     rsil w=2u l=156u
+xdropn  emitn  tail   VSS     rsil w=2u l=156u
 
 * 150 fF between the emitters
 * The degeneration falls away with frequency, so the pair rejects the
