@@ -18,6 +18,7 @@ VTUNE_FULL = 1.2
 VTUNE_LOW = 0.12
 VTUNE_HIGH = 1.08
 VTUNE_START = 0.6
+VTUNE_SECOND = 0.35
 TOLERANCE = 2e-4
 SEARCH_RUNS = 8
 CODES = (0, 1, 2, 3)
@@ -26,10 +27,10 @@ START_CODE = 1
 # Tune runs power up in the running state, kicked while the bias rises, so
 # only the VCO's start-up and thermal settling come before the frequency,
 # which is read late.
-TUNE_STOP = 14e-9
+TUNE_STOP = 11e-9
 TUNE_WINDOW = 2e-9
 TUNE_KICK_START = 2e-9
-TUNE_KICK_LENGTH = 4e-9
+TUNE_KICK_LENGTH = 3e-9
 
 # Every run powers up from zero (uic): the kit's HBT self-heating network
 # lets no operating point converge at ff with the devices off or cold. The
@@ -164,7 +165,7 @@ def search(tuner):
     while code in CODES and code not in visited:
         visited.add(code)
         points = [(VTUNE_START, tuner.frequency(code, VTUNE_START))]
-        points.append((0.9, tuner.frequency(code, 0.9)))
+        points.append((VTUNE_SECOND, tuner.frequency(code, VTUNE_SECOND)))
         wanted = None
         for _ in range(SEARCH_RUNS):
             (v0, f0), (v1, f1) = points[-2], points[-1]
