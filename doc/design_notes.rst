@@ -236,6 +236,38 @@ so did the mixer's and DIV3's emitters. NMOS clamps on ENB now hold the
 VCO core at VSS, PMOS switches on EN hold lo2_buffer's reference and tail
 at VCC, and the mixer's and DIV3's emitters are clamped to a rail.
 
+4.5 LO2 buffer and the image at ff
+----------------------------------
+
+With the mixer and DIV3 repairs LO2 still read 346 mVpp at ss in the upper
+band, and the pin image at ff was -20.4 dBc. Two causes were found. The
+second high-pass coupling cap divided against the pair's input
+capacitance, so only half of the LC voltage reached the bases and the
+buffer never limited at ss. At ff, where the buffer limits, the mixer's
+24 GHz tone (-20.8 dBc) mixed with 14.4 GHz in the pair onto 4.8 GHz
+(2 x 14.4 - 24), so the pins read 4 dB more image than the mixer. The
+load's pole near 8 GHz also gave back most of what the two sections had
+rejected. lo2_buffer now has one high-pass section, and its pair's
+emitters are split with a 150 fF cap_cmim between them, which degenerates
+the pair at 4.8 GHz and offsets the output pole. The mixer's tank caps and
+loss resistors were retuned for the lighter input (upper-band loaded Q
+5.6 at tt). The spectrum bench then reads, in the upper band, 682 mVpp at
+tt, 425 at ss, 791 at ff and 708 at ss_cold, the pin image at -23.9, -23.2,
+-22.9 and -25.2 dBc, and in the lower band 523 mVpp at ss. The
+degeneration cap is a narrow optimum: 215 fF gives 437 mVpp at ss but
+-20.9 dBc at ff.
+
+4.6 CML nodes floating in power-down
+------------------------------------
+
+With BS clamped to VSS, every emitter, tail and sense node of the CML
+blocks sat one unbiased junction below VCC, set by leakage alone, and moved
+by about 0.4 V between operating points at a gmin of 1e-12 and 1e-9. Each
+off collector leaks about 10 nA, so rppd bleeders to VCC sized by the
+number of collectors on each node (74 kohm a collector) now hold every such
+node within 0.83 mV. They carry 11 to 29 uA while running, taken from the
+tail current they sit on.
+
 5 Benches
 =========
 
@@ -342,6 +374,23 @@ the square of the step. The same tune run read 38.396 GHz at its own step,
 38.74 GHz at zero step. The tune runs and the whole run now share a step
 limit of 0.7 ps, so their numerical errors match, and the whole run reads
 the VCO about 0.25% below its zero-step frequency at tt.
+
+5.7 Operating points at ff and -40 C
+------------------------------------
+
+At ff and -40 C no operating point of the whole macro converged with the
+kit's HBT self-heating on, neither in power-down nor running, with Sparse
+or KLU, and ngspice's fallbacks then ran for minutes. With self-heating
+off it converged. The KLU operating point in power-down also failed at tt
+after a small change in DIV3. The wakeup runs therefore start from zero
+(uic): both supplies ramp up over 1 ns with PD high, the IREF pin starts at
+1.8 V near its power-down level (100 uA alone would need some 15 ns to
+charge it), and PD is released at 10 ns. The tune runs start the same way
+with EN high. Where the kit's thermal network still stops a run with a time
+step too small, the bench runs again with self-heating off and prints
+hbt_selft = 0, which signoff/pending then lists. The operating_point bench
+takes its operating points without self-heating at every corner, and says
+so.
 
 6 Whole macro
 =============
