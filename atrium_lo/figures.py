@@ -18,8 +18,8 @@ import numpy as np
 from atrium_lo import measure, raw
 
 # The wakeup bench powers the macro up in power-down and releases PD at
-# 10 ns with a 100 ps edge.
-RELEASE = 10e-9
+# 20 ns with a 100 ps edge, once the IREF pin has settled.
+RELEASE = 20e-9
 RELEASE_MID = RELEASE + 50e-12
 F_VCO_NOMINAL = 38.4e9
 RATIO_TOLERANCE = 0.005

@@ -33,12 +33,13 @@ TUNE_KICK_START = 2e-9
 TUNE_KICK_LENGTH = 3e-9
 
 # Every run powers up from zero (uic): the kit's HBT self-heating network
-# lets no operating point converge at ff with the devices off or cold. The
-# IREF pin starts at about its power-down level, which 100 uA alone would
-# take some 15 ns to reach.
-POWER_UP = f"""vcc_source   vcc    0      pwl(0 0 1n {{vdd}})
-vddl_source  vddl   0      pwl(0 0 1n {{vddl}})
-.ic v(iref)=1.8"""
+# lets no operating point converge at ff with the devices off or cold.
+# 100 uA alone takes some 15 ns to charge the IREF pin, which the whole run
+# leaves it in power-down. The tune runs start it at about its running
+# level instead, so that the bias comes up at once.
+POWER_UP = """vcc_source   vcc    0      pwl(0 0 1n {vdd})
+vddl_source  vddl   0      pwl(0 0 1n {vddl})"""
+IREF_RUNNING = ".ic v(iref)=1.8"
 
 RELEASE = figures.RELEASE
 WAKE_STOP = RELEASE + 90e-9
@@ -70,6 +71,7 @@ def tune_deck(header, netlist, params, code, vtune, seed):
 {OPTIONS}
 
 {POWER_UP}
+{IREF_RUNNING}
 xiref      iref   iref_source
 ven        en     0      {{vdd}}
 venb       enb    0      0

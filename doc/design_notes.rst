@@ -383,10 +383,12 @@ kit's HBT self-heating on, neither in power-down nor running, with Sparse
 or KLU, and ngspice's fallbacks then ran for minutes. With self-heating
 off it converged. The KLU operating point in power-down also failed at tt
 after a small change in DIV3. The wakeup runs therefore start from zero
-(uic): both supplies ramp up over 1 ns with PD high, the IREF pin starts at
-1.8 V near its power-down level (100 uA alone would need some 15 ns to
-charge it), and PD is released at 10 ns. The tune runs start the same way
-with EN high. Where the kit's thermal network still stops a run with a time
+(uic): both supplies ramp up over 1 ns with PD high, 100 uA charges the
+IREF pin to its power-down level in about 15 ns, and PD is released at
+20 ns. A first version started the pin at 1.8 V, which drove the BT beta
+helper at the first step, before VCC had risen, and stopped the run at
+21 ps. The tune runs start the same way with EN high and the pin at 1.8 V,
+so that the bias comes up at once. Where the kit's thermal network still stops a run with a time
 step too small, the bench runs again with self-heating off and prints
 hbt_selft = 0, which signoff/pending then lists. The operating_point bench
 takes its operating points without self-heating at every corner, and says
