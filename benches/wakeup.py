@@ -260,7 +260,8 @@ write wakeup.raw {" ".join(figures.WAKEUP_NODES)}
 
 class StressMeasures:
     """Saves and measures for the largest Vce of every npn13G2 once running,
-    and the largest voltage across any lv device over the whole run."""
+    and the largest voltage across any lv device from release on, through
+    wake-up and operation; the supplies' own power-up ramp is left out."""
 
     def __init__(self, texts):
         self.devices = probes.hbt_devices(texts)
@@ -275,7 +276,7 @@ class StressMeasures:
         for number, (first, second) in enumerate(self.pairs):
             lines.append(f"let delta = {difference(first, second)}")
             for kind in ("max", "min"):
-                lines.append(f"meas tran lv{kind}_{number:04d} {kind} delta")
+                lines.append(f"meas tran lv{kind}_{number:04d} {kind} delta from={RELEASE:.4g} to={WAKE_STOP:.4g}")
         self.measures = "\n".join(lines)
 
     def largest_vce(self, logged):
