@@ -40,7 +40,9 @@ xc0     nref  VSS              cap_cmim w=5u l=5u
 * ----------------------------------------------------------------------------
 * Qr runs at the density of Q0 (Nx=2, 0.2 mA), so its rsil emitter
 * resistor carries the same voltage as R0: I(rsil)*R(rsil) = 0.1 mA * R0.
-xqr     nmir  BT    er    VSS  npn13G2 Nx=2 selft={hbt_selft}
+* 0.08 V collector drop holds Qr under 1.4 V at 3.6 V and 85 C
+xrcr    nmir  ncr   VSS        rppd w=1u l=1.4u
+xqr     ncr   BT    er    VSS  npn13G2 Nx=2 selft={hbt_selft}
 * 960 ohm of rsil at tt
 xrr     er    VSS   VSS        rsil w=0.5u l=68u
 * hv PMOS mirror 1 : 2.25 into the BS unit reference

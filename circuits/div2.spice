@@ -20,8 +20,8 @@ xqfn2    VCC      CKN      clkn     VSS   npn13G2 Nx=1 selft={hbt_selft}
 * The drops are rsil, so that their I*R holds with BS over process and
 * temperature. An rppd drop shrinks when hot, and the tails would pass
 * 1.4 V Vce at 3.6 V.
-xrfp     clkp     fcolp    VSS      rsil w=0.5u l=81u           $ 1.15 V at 1 mA
-xrfn     clkn     fcoln    VSS      rsil w=0.5u l=81u
+xrfp     clkp     fcolp    VSS      rsil w=0.5u l=87u           $ 1.23 V at 1 mA
+xrfn     clkn     fcoln    VSS      rsil w=0.5u l=87u
 
 * follower tails, 2 units a side
 xqftp1   fcolp    BS       fdegp1   VSS   npn13G2 Nx=1 selft={hbt_selft}
@@ -62,7 +62,7 @@ xqmcn1   mhold    clkn     mtail    VSS   npn13G2 Nx=1 selft={hbt_selft}
 xqmcn2   mhold    clkn     mtail    VSS   npn13G2 Nx=1 selft={hbt_selft}
 
 * tail, 4 units
-xrmd     mtail    mtcol    VSS      rsil w=1u l=21u             $ 156 ohm, 0.31 V
+xrmd     mtail    mtcol    VSS      rsil w=1u l=25u             $ 184 ohm, 0.37 V
 xqmt     mtcol    BS       mdeg     VSS   npn13G2 Nx=4 selft={hbt_selft}
 xrmt     mdeg     VSS      VSS      rppd w=1u l=1u m=4
 
@@ -92,7 +92,7 @@ xqscn1   shold    clkp     stail    VSS   npn13G2 Nx=1 selft={hbt_selft}
 xqscn2   shold    clkp     stail    VSS   npn13G2 Nx=1 selft={hbt_selft}
 
 * tail, 4 units
-xrsd     stail    stcol    VSS      rsil w=1u l=21u             $ 156 ohm, 0.31 V
+xrsd     stail    stcol    VSS      rsil w=1u l=25u             $ 184 ohm, 0.37 V
 xqst     stcol    BS       sdeg     VSS   npn13G2 Nx=4 selft={hbt_selft}
 xrst     sdeg     VSS      VSS      rppd w=1u l=1u m=4
 

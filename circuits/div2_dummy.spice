@@ -14,8 +14,8 @@ xqfn1    VCC      CKN      clkn     VSS   npn13G2 Nx=1 selft={hbt_selft}
 xqfn2    VCC      CKN      clkn     VSS   npn13G2 Nx=1 selft={hbt_selft}
 
 * tail drop, as div2
-xrfp     clkp     fcolp    VSS      rsil w=0.5u l=81u
-xrfn     clkn     fcoln    VSS      rsil w=0.5u l=81u
+xrfp     clkp     fcolp    VSS      rsil w=0.5u l=87u
+xrfn     clkn     fcoln    VSS      rsil w=0.5u l=87u
 
 * follower tails, 2 units a side
 xqftp1   fcolp    BS       fdegp1   VSS   npn13G2 Nx=1 selft={hbt_selft}
@@ -35,7 +35,11 @@ xrftn2   fdegn2   VSS      VSS      rppd w=1u l=1u
 * the systematic LO1 I/Q error under 0.5 degree for 2 mA less.
 
 * collector level, one Vbe under VCC
-xqcol    VCC      VCC      rcol     VSS   npn13G2 Nx=1 selft={hbt_selft}
+* The base is fed through a resistor rather than strapped to the collector,
+* because the strapped device with self-heating stalls the macro's DC
+* solution at ff.
+xqcol    VCC      bcol     rcol     VSS   npn13G2 Nx=1 selft={hbt_selft}
+xrbcol   VCC      bcol     VSS      rppd w=1u l=1u
 
 * clock pair instances
 xqrp1    rcol     clkp     rtail    VSS   npn13G2 Nx=1 selft={hbt_selft}
@@ -47,8 +51,8 @@ xqrn2    rcol     clkn     rtail    VSS   npn13G2 Nx=1 selft={hbt_selft}
 xqrn3    rcol     clkn     rtail    VSS   npn13G2 Nx=1 selft={hbt_selft}
 xqrn4    rcol     clkn     rtail    VSS   npn13G2 Nx=1 selft={hbt_selft}
 
-* 170 ohm of rsil takes 0.34 V off the tail's Vce
-xrrc     rtail    rcoll    VSS      rsil w=1u l=23u
+* 198 ohm of rsil takes 0.4 V off the tail's Vce
+xrrc     rtail    rcoll    VSS      rsil w=1u l=27u
 
 * tail, 4 units
 xqrt     rcoll    BS       rdeg     VSS   npn13G2 Nx=4 selft={hbt_selft}

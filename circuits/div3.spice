@@ -51,8 +51,11 @@ xqmhn    masterp  mastern  mhold    VSS   npn13G2 Nx=1 selft={hbt_selft}
 xqmcp    msense   clkp     mtail    VSS   npn13G2 Nx=1 selft={hbt_selft}
 xqmcn    mhold    clkn     mtail    VSS   npn13G2 Nx=1 selft={hbt_selft}
 
-* tail, 3 units, 0.5 V below the clock pair to hold its Vce under 1.4 V
-xrmc     mtail    mcol     VSS      rppd w=3u l=3.6u             $ 340 ohm
+* tail, 3 units, 0.36 V below the clock pair to hold its Vce under 1.4 V
+* The drops are rsil, so that their I*R holds with BS. An rppd drop
+* shrinks when hot and grows when cold, and left the tails saturated at
+* 3.0 V and -40 C.
+xrmc     mtail    mcol     VSS      rsil w=1u l=33.5u            $ 240 ohm
 xqmt     mcol     bslocal  mdeg     VSS   npn13G2 Nx=3 selft={hbt_selft}
 xrmt     mdeg     VSS      VSS      rppd w=1u l=1u m=3
 
@@ -78,7 +81,7 @@ xqscp    ssense   clkn     stail    VSS   npn13G2 Nx=1 selft={hbt_selft}
 xqscn    shold    clkp     stail    VSS   npn13G2 Nx=1 selft={hbt_selft}
 
 * tail, 1 unit, dropped as the master's
-xrsc     stail    scol     VSS      rppd w=1u l=4u               $ 1.13 kohm
+xrsc     stail    scol     VSS      rsil w=1u l=118u             $ 0.83 kohm
 xqst     scol     bslocal  sdeg     VSS   npn13G2 Nx=1 selft={hbt_selft}
 xrst     sdeg     VSS      VSS      rppd w=1u l=1u
 

@@ -29,7 +29,11 @@ xmfn     foffn    D3EN     VSS      VSS   sg13_hv_nmos w=4u l=0.45u ng=1 as=1.2p
 * Each follower drives two instances, as in div3, into one shared tail.
 
 * collector level, one Vbe under VCC
-xqcol    VCC      VCC      rcol     VSS   npn13G2 Nx=1 selft={hbt_selft}
+* The base is fed through a resistor rather than strapped to the collector,
+* because the strapped device with self-heating stalls the macro's DC
+* solution at ff.
+xqcol    VCC      bcol     rcol     VSS   npn13G2 Nx=1 selft={hbt_selft}
+xrbcol   VCC      bcol     VSS      rppd w=1u l=1u
 
 * clock pair instances
 xqrp1    rcol     clkp     rtail    VSS   npn13G2 Nx=1 selft={hbt_selft}
@@ -37,8 +41,9 @@ xqrp2    rcol     clkp     rtail    VSS   npn13G2 Nx=1 selft={hbt_selft}
 xqrn1    rcol     clkn     rtail    VSS   npn13G2 Nx=1 selft={hbt_selft}
 xqrn2    rcol     clkn     rtail    VSS   npn13G2 Nx=1 selft={hbt_selft}
 
-* tail drop, as in the div3 slave
-xrrc     rtail    rcoll    VSS      rppd w=1u l=4u
+* tail drop, rsil as in the div3 slave, a little shorter for the diode
+* collector level
+xrrc     rtail    rcoll    VSS      rsil w=1u l=125u
 
 * tail, 1 unit
 xqrt     rcoll    bslocal  rdeg     VSS   npn13G2 Nx=1 selft={hbt_selft}

@@ -14,8 +14,8 @@
 xswp    OUTN   INP    emit    VSS  npn13G2 Nx=2 selft={hbt_selft}
 xswn    OUTP   INN    emit    VSS  npn13G2 Nx=2 selft={hbt_selft}
 
-* 431 ohm, takes 1.08 V off the tail's Vce
-xdrop   emit   tail   VSS     rsil w=2u l=122u
+* 477 ohm, takes 1.19 V off the tail's Vce
+xdrop   emit   tail   VSS     rsil w=2u l=135u
 xtail   tail   BS     degen   VSS  npn13G2 Nx=5 selft={hbt_selft}
 xdegen  degen  VSS    VSS     rppd w=1u l=1u m=5
 

@@ -25,8 +25,8 @@ xqfn     VCC      bn       fn       VSS   npn13G2 Nx=2 selft={hbt_selft}
 * The drops are rsil, so that their I*R holds with BS over process and
 * temperature. An rppd drop shrinks when hot, and the tails would pass
 * 1.4 V Vce at 3.6 V.
-xrcp     fp       fcp      VSS      rsil w=0.5u l=196u          $ 2.76 kohm, 1.4 V
-xrcn     fn       fcn      VSS      rsil w=0.5u l=196u
+xrcp     fp       fcp      VSS      rsil w=0.5u l=211u          $ 2.97 kohm, 1.5 V
+xrcn     fn       fcn      VSS      rsil w=0.5u l=211u
 xqtp     fcp      BS       tdp      VSS   npn13G2 Nx=1 selft={hbt_selft}
 xrtp     tdp      VSS      VSS      rppd w=1u l=1u
 xqtn     fcn      BS       tdn      VSS   npn13G2 Nx=1 selft={hbt_selft}
@@ -47,7 +47,7 @@ xqb      VCOP     fn       tail     VSS   npn13G2 Nx=3 selft={hbt_selft}
 * The tail capacitor holds the emitters through the crossing, which keeps
 * the pair's peak Vce down and lifts the output by 25%.
 xctl     tail     VSS      cap_cmim w=10u l=10u                 $ 0.15 pF
-xrct     tail     tcol     VSS      rsil w=2u l=51u             $ 183 ohm, 0.55 V
+xrct     tail     tcol     VSS      rsil w=2u l=57u             $ 205 ohm, 0.61 V
 xqt      tcol     BS       tdeg     VSS   npn13G2 Nx=6 selft={hbt_selft}          $ 3 mA
 xrt      tdeg     VSS      VSS      rppd w=1u l=1u m=6
 

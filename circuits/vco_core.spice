@@ -17,7 +17,10 @@ xcnb     nbias    VSS      cap_cmim w=10u l=10u                 $ 0.15 pF, 0.3 n
 * The follower's base is decoupled because a follower fed from kilohms
 * looks inductive, and that inductance rang with the bases at 2 GHz.
 xqf      VCC      nbias    vbf      VSS   npn13G2 Nx=1 selft={hbt_selft}          $ 0.5 mA, Vce 1.2 V
-xrfc     vbf      vfc      VSS      rppd w=1u l=7.6u            $ 2.05 kohm, tail Vce 0.55 to 1.35 V
+* The drop is part rsil, whose I*R grows with temperature on BT's steady
+* current and so offsets the follower's Vbe.
+xrfc     vbf      vfs      VSS      rppd w=1u l=5.3u            $ 1.45 kohm
+xrfs     vfs      vfc      VSS      rsil w=0.5u l=51u           $ 0.72 kohm
 xqft     vfc      BT       vfe      VSS   npn13G2 Nx=1 selft={hbt_selft}
 xrft     vfe      VSS      VSS      rppd w=1u l=1u
 xcvf     vbf      VSS      cap_cmim w=20u l=20u                 $ 0.6 pF
