@@ -186,6 +186,33 @@ ss the current falls and the capacitance rises. The master caps are now
 LO2 reads 614 mVpp at tt and 323 mVpp at ss (spectrum bench, upper band),
 still short of 400 mVpp at ss.
 
+3.5 Tail voltage window over supply, temperature and process
+------------------------------------------------------------
+
+The running macro's operating point (operating_point bench, without
+self-heating) still put several tails whose bases sit on BS or BT between
+1.43 and 1.46 V at ff, 3.6 V and 85 C: the VCO buffer's and DIV2's follower
+tails, lo1_buffer's tails, the VCO's follower tail and the bias replica.
+Longer rsil drops, a 0.08 V collector resistor on the replica, and a drop of
+rppd and rsil in series under the VCO follower tail, whose rsil part grows
+when hot against the follower's Vbe, bring every such device to 1.39 V or
+less at the four corners and at 3.6 V and 85 C. DIV3's rppd tail drops grew
+when cold and saturated its tails (0.16 V at ss, 3.0 V and -40 C); they are
+rsil now. The diode-strapped dummy collectors of div2_dummy and div3_dummy
+stopped the operating point from converging at ff, and now take their base
+through a small rppd.
+
+The low end of the window is not met. At ss, 3.0 V and -40 C most tails sit
+at a Vce of 0.38 to 0.49 V with up to 0.55 V of forward Vbc, against an aim
+of 0.5 V. A tail's Vce spreads by 0.88 to 0.97 V over the range: about
+0.6 V from the supply, 0.14 V from the follower's Vbe and a fifth of the
+drop from process, since the constant-swing line holds I·R of rsil against
+an rppd. Drops cannot fit a 1.37 to 0.5 V window. A collector level referred
+to VSS (a cascode biased from a stack that power-down switches off) would,
+and needs a bias node that the blocks do not have yet. The whole-macro
+wake-up runs at ss_cold, where these tails sit lowest, show the chain
+running (wakeup bench).
+
 4 Mixer and buffers
 ===================
 
@@ -252,7 +279,8 @@ emitters are split with a 150 fF cap_cmim between them, which degenerates
 the pair at 4.8 GHz and offsets the output pole. The mixer's tank caps and
 loss resistors were retuned for the lighter input (upper-band loaded Q
 5.6 at tt). The spectrum bench then reads, in the upper band, 682 mVpp at
-tt, 425 at ss, 791 at ff and 708 at ss_cold, the pin image at -23.9, -23.2,
+tt, 425 at ss (419 after the tail drops of 3.5), 791 at ff and 708 at
+ss_cold, the pin image at -23.9, -23.2,
 -22.9 and -25.2 dBc, and in the lower band 523 mVpp at ss. The
 degeneration cap is a narrow optimum: 215 fF gives 437 mVpp at ss but
 -20.9 dBc at ff.
