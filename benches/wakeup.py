@@ -157,17 +157,17 @@ def next_vtune(points):
     return guess if low - span <= guess <= high + span else secant
 
 
-def search(tuner):
+def search(tuner, code=START_CODE, first=VTUNE_START, second=VTUNE_SECOND):
     """Coarse code and VTUNE at which the VCO runs at the target, by secant
     steps on VTUNE. When the solution lies outside the middle 80% of VTUNE,
     the neighbouring code toward it takes over: more coarse capacitance
     lowers the frequency."""
-    code = START_CODE
     visited = set()
     while code in CODES and code not in visited:
         visited.add(code)
-        points = [(VTUNE_START, tuner.frequency(code, VTUNE_START))]
-        points.append((VTUNE_SECOND, tuner.frequency(code, VTUNE_SECOND)))
+        points = [(first, tuner.frequency(code, first))]
+        points.append((second, tuner.frequency(code, second)))
+        first, second = VTUNE_START, VTUNE_SECOND
         wanted = None
         for _ in range(SEARCH_RUNS):
             (v0, f0), (v1, f1) = points[-2], points[-1]
@@ -288,18 +288,23 @@ class StressMeasures:
         return max(max(abs(highs[number]), abs(lows[number])) for number in range(len(self.pairs)))
 
 
-def wake(folder, header, netlist, band, params, seed):
-    """Tune search, then the whole macro; returns the printed figures."""
+def wake(folder, header, netlist, band, params, seed, start):
+    """Tune search from a starting code and two VTUNE points, then the whole
+    macro; returns the printed figures."""
     results = {}
     tuner = Tuner(folder, header, netlist, params, seed)
-    code, vtune, hertz, runs = search(tuner)
+    code, vtune, hertz, runs = search(tuner, *start)
     results.update(code=code, vtune_v=vtune, vtune_pct=vtune / VTUNE_FULL * 100,
                    f_tune_ghz=hertz / 1e9, tune_runs=runs)
 
     top, wrapper = macro_files(folder)
     texts = [netlist.read_text(), top.read_text(), wrapper.read_text(), STDCELLS.read_text()]
     stress = StressMeasures(texts)
-    plot, logged = run(folder, "wakeup", wake_deck(header, netlist, params, top, code, vtune, stress))
+    try:
+        plot, logged = run(folder, "wakeup", wake_deck(header, netlist, params, top, code, vtune, stress))
+    except StepError as error:
+        error.setting = (code, vtune)
+        raise
     if plot["time"].real[-1] < WAKE_STOP * 0.999:
         raise SimulationError(f"the whole run ended at {plot['time'].real[-1]:.4g} s")
     results.update(figures.wakeup(plot, band))
@@ -322,15 +327,20 @@ def main():
     seed = int(os.environ.get("SIGNOFF_SEED", "1") or 1)
 
     # The kit's HBT self-heating network stops some cold runs with a time
-    # step too small. Such a corner is run again without it, and says so.
+    # step too small. Such a corner is run again without it, and says so;
+    # its search then starts from the setting already found.
+    start = (START_CODE, VTUNE_START, VTUNE_SECOND)
     for selft in (1, 0):
         params = parameters(header, band) + f"\n.param hbt_selft={selft}"
         try:
-            results = wake(folder, header, netlist, band, params, seed)
+            results = wake(folder, header, netlist, band, params, seed, start)
             break
         except StepError as error:
             if not selft:
                 raise
+            if error.setting:
+                code, vtune = error.setting
+                start = (code, vtune, vtune - 0.03 if vtune > VTUNE_START else vtune + 0.03)
             print(f"wakeup: {error}; running again with HBT self-heating off", file=sys.stderr)
     print(f"hbt_selft = {selft}")
     for name, value in results.items():

@@ -44,3 +44,11 @@ def test_moves_to_the_code_whose_window_holds_the_target(offset, expected):
 def test_out_of_reach_fails():
     with pytest.raises(wakeup.SimulationError):
         wakeup.search(FakeVco(-6.0))
+
+
+def test_a_search_from_a_known_setting_is_short():
+    vco = FakeVco(0.05)
+    code, vtune, hertz, runs = wakeup.search(vco, 1, 0.5, 0.47)
+    assert code == 1
+    assert abs(hertz / 38.4e9 - 1) < wakeup.TOLERANCE
+    assert runs <= 4
