@@ -52,6 +52,12 @@ VCE_FROM = RELEASE + 20e-9
 # regular power-down operating point that every block now has.
 OPTIONS = ".options method=trap xmu=0.49 reltol=1e-3 klu"
 
+# At ff and -40 C the kit's thermal network stops the run in power-down,
+# and without it the trapezoidal run still stops as the reference turns
+# on; gear integration without self-heating passes both. A corner whose
+# run stops is run again in this way, and prints so.
+FALLBACK_OPTIONS = ".options method=gear reltol=1e-3 klu"
+
 # The trapezoidal phase error grows with the square of the step, so the tune
 # runs, whose few devices would let the step grow to 1.3 ps, take the step
 # that the whole macro's own accuracy sets (0.65 to 0.7 ps at tt). Left to
@@ -61,14 +67,14 @@ TMAX = "0.7p"
 # -----------------------------------------------------------------------------
 # Tune search: VCO, bias, buffer and DIV1 with its own loads
 # -----------------------------------------------------------------------------
-def tune_deck(header, netlist, params, code, vtune, seed):
+def tune_deck(header, netlist, params, code, vtune, seed, options=OPTIONS):
     return f"""VCO tune run, code {code}, VTUNE {vtune:.4f} V
 .include {header}
 .include {netlist}
 .include {STDCELLS}
 .include {ROOT / 'benches/iref_source.inc'}
 {params}
-{OPTIONS}
+{options}
 
 {POWER_UP}
 {IREF_RUNNING}
@@ -117,15 +123,15 @@ write tune.raw
 
 
 class Tuner:
-    def __init__(self, folder, header, netlist, params, seed):
+    def __init__(self, folder, header, netlist, params, seed, options=OPTIONS, prefix="tune"):
         self.folder, self.header, self.netlist = folder, header, netlist
-        self.params, self.seed = params, seed
+        self.params, self.seed, self.options, self.prefix = params, seed, options, prefix
         self.count = 0
 
     def frequency(self, code, vtune):
         self.count += 1
-        name = f"tune_{self.count:02d}"
-        text = tune_deck(self.header, self.netlist, self.params, code, vtune, self.seed)
+        name = f"{self.prefix}_{self.count:02d}"
+        text = tune_deck(self.header, self.netlist, self.params, code, vtune, self.seed, self.options)
         plot, _ = run(self.folder, name, text.replace("write tune.raw", f"write {name}.raw"))
         t, v = figures.differential(plot, "vcop", "vcon")
         try:
@@ -194,7 +200,7 @@ def search(tuner, code=START_CODE, first=VTUNE_START, second=VTUNE_SECOND):
 # -----------------------------------------------------------------------------
 # Whole macro
 # -----------------------------------------------------------------------------
-def wake_deck(header, netlist, params, top, code, vtune, stress):
+def wake_deck(header, netlist, params, top, code, vtune, stress, options=OPTIONS):
     return f"""Whole-macro wake-up, code {code}, VTUNE {vtune:.4f} V
 .include {header}
 .include {netlist}
@@ -203,7 +209,7 @@ def wake_deck(header, netlist, params, top, code, vtune, stress):
 .include {ROOT / 'benches/iref_source.inc'}
 .include {ROOT / 'benches/noise_wakeup.inc'}
 {params}
-{OPTIONS}
+{options}
 
 * supplies and reference
 {POWER_UP}
@@ -288,11 +294,11 @@ class StressMeasures:
         return max(max(abs(highs[number]), abs(lows[number])) for number in range(len(self.pairs)))
 
 
-def wake(folder, header, netlist, band, params, seed, start):
+def wake(folder, header, netlist, band, params, seed, start, options, prefix):
     """Tune search from a starting code and two VTUNE points, then the whole
     macro; returns the printed figures."""
     results = {}
-    tuner = Tuner(folder, header, netlist, params, seed)
+    tuner = Tuner(folder, header, netlist, params, seed, options, prefix)
     code, vtune, hertz, runs = search(tuner, *start)
     results.update(code=code, vtune_v=vtune, vtune_pct=vtune / VTUNE_FULL * 100,
                    f_tune_ghz=hertz / 1e9, tune_runs=runs)
@@ -301,7 +307,9 @@ def wake(folder, header, netlist, band, params, seed, start):
     texts = [netlist.read_text(), top.read_text(), wrapper.read_text(), STDCELLS.read_text()]
     stress = StressMeasures(texts)
     try:
-        plot, logged = run(folder, "wakeup", wake_deck(header, netlist, params, top, code, vtune, stress))
+        name = prefix.replace("tune", "wakeup")
+        text = wake_deck(header, netlist, params, top, code, vtune, stress, options)
+        plot, logged = run(folder, name, text.replace("write wakeup.raw", f"write {name}.raw"))
     except StepError as error:
         error.setting = (code, vtune)
         raise
@@ -326,14 +334,14 @@ def main():
     folder, header, netlist, band = environment()
     seed = int(os.environ.get("SIGNOFF_SEED", "1") or 1)
 
-    # The kit's HBT self-heating network stops some cold runs with a time
-    # step too small. Such a corner is run again without it, and says so;
-    # its search then starts from the setting already found.
+    # A run that stops with a time step too small is run again with the
+    # fallback settings, and says so; its search starts from the setting
+    # already found.
     start = (START_CODE, VTUNE_START, VTUNE_SECOND)
-    for selft in (1, 0):
+    for selft, options, prefix in ((1, OPTIONS, "tune"), (0, FALLBACK_OPTIONS, "tune_fallback")):
         params = parameters(header, band) + f"\n.param hbt_selft={selft}"
         try:
-            results = wake(folder, header, netlist, band, params, seed, start)
+            results = wake(folder, header, netlist, band, params, seed, start, options, prefix)
             break
         except StepError as error:
             if not selft:
@@ -341,7 +349,9 @@ def main():
             if error.setting:
                 code, vtune = error.setting
                 start = (code, vtune, vtune - 0.03 if vtune > VTUNE_START else vtune + 0.03)
-            print(f"wakeup: {error}; running again with HBT self-heating off", file=sys.stderr)
+            print(f"wakeup: {error}; running again with gear integration and HBT self-heating off",
+                  file=sys.stderr)
+    print(f"gear_fallback = {1 - selft}")
     print(f"hbt_selft = {selft}")
     for name, value in results.items():
         print(f"{name} = {value:.6g}")

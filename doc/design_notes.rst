@@ -418,9 +418,33 @@ helper at the first step, before VCC had risen, and stopped the run at
 21 ps. The tune runs start the same way with EN high and the pin at 1.8 V,
 so that the bias comes up at once. Where the kit's thermal network still stops a run with a time
 step too small, the bench runs again with self-heating off and prints
-hbt_selft = 0, which signoff/pending then lists. The operating_point bench
-takes its operating points without self-heating at every corner, and says
-so.
+hbt_selft = 0, which signoff/pending then lists. At ff that still left the
+trapezoidal run stopping at the reference's turn-on, with xmu at 0.49 or
+0.45, while gear integration without self-heating passed it, so the second
+run uses gear and prints gear_fallback = 1. The operating_point bench takes
+its operating points without self-heating at every corner, and says so.
+
+5.8 READY one clock early
+-------------------------
+
+With PD released at 20 ns, 1.95 ns before a rising CLK edge, READY rose
+47.2 ns after release in the whole-macro runs at tt, ss and ss_cold
+(wakeup bench), against 50 to 60 ns. The sequencer's registers take the
+falling edge of CLK through the NOR gate that PD holds, so a release while
+CLK is low gives them a rising gated edge at the release itself, and the
+synchroniser counts it. The sequencer's own bench releases PD while CLK is
+high, where READY rises 52 ns after release. The synchroniser needs its
+first edge at least half a clock after release; this is not mended yet and
+is listed in signoff/pending.
+
+5.9 LO2 swing at ss in the whole macro
+--------------------------------------
+
+The whole macro at ss in the upper band gives 384 mVpp at the LO2 pins
+(wakeup bench), against 425 mVpp in the spectrum bench with its 400 mVpp
+sine source. The function_corners row stays open at ss, with three attempts
+recorded in 3.4, 4.5 and the transconductor of Nx=2 in the same spectrum
+runs (379 mVpp, but 4.5 degrees of quadrature error at ff).
 
 6 Whole macro
 =============
