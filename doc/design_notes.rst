@@ -449,62 +449,77 @@ runs (379 mVpp, but 4.5 degrees of quadrature error at ff).
 6 Whole macro
 =============
 
-6.1 Shortened wake-up runs
---------------------------
+6.1 Wake-up runs before sign-off
+--------------------------------
 
-No 95 ns wake-up run has finished in a sign-off run yet, so the rows of
-the wake-up bench are open. Copies of the bench's tt and ss decks cut to
-45 ns (40 ns after release), run by hand with ngspice, show the whole
-macro working with the sequencer in co-simulation. Their figures come from
-the schematic, with the final window at 30 to 40 ns after release in place
-of the bench's 80 to 90 ns, so they are indications, not the rows' figures.
-
-The table below gives them.
+Three wake-up runs of the whole macro with the sequencer were made with
+`signoff sim` at commit ccf4c01, before the tail drops of 3.5, on a machine
+that carried three other such runs. Every figure is from the schematic. The
+table below gives them.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - tt, lower band
      - tt, upper band
-     - ss, lower band
-   * - VCO (GHz)
-     - 38.20
-     - 38.20
-     - 36.69
-   * - LO1 and LO2 (GHz)
-     - 19.10, 9.549
-     - 19.10, 14.32
-     - 18.35, 9.173
-   * - LO1 and LO2 I/Q phase (deg)
-     - 89.49, 90.01
-     - 89.48, 93.81
-     - 90.07, 90.01
-   * - smallest LO1 and LO2 swing (mVpp)
-     - 700.5, 439.9
-     - 700.9, 545.1
-     - 594.4, 302.9
+     - ss, upper band
+     - ss_cold, lower band
+   * - code, VTUNE (V)
+     - 1, 0.530
+     - 1, 0.281
+     - 1, 0.382
+   * - LO2 final frequency against 14.4 or 9.6 GHz (%)
+     - -0.106
+     - +0.002
+     - -0.057
    * - LO2 valid after release (ns)
-     - 13.4
-     - 13.5
-     - 14.5
-   * - DIV1, DIV2, DIV3 start after release (ns)
-     - 7.6, 7.8, off
-     - 7.6, 7.7, 7.8
-     - 8.1, 8.2, off
+     - 11.5
+     - 8.8
+     - 8.4
+   * - smallest LO1 and LO2 swing (mVpp)
+     - 647.6
+     - 384.0
+     - 718.5
+   * - LO2 I/Q phase (deg)
+     - 93.80
+     - 91.28
+     - 90.01
    * - power (mW)
-     - 157.2
-     - 181.9
-     - 121.6
-   * - largest voltage across an lv device (V)
-     - 1.263
+     - 177.7
+     - 139.7
+     - 153.8
+   * - largest voltage across an lv device from release (V)
      - 1.263
      - 1.274
+     - 1.291
+   * - READY after release (ns)
+     - 47.2
+     - 47.2
+     - 47.2
    * - IREF pin, power-down and running (V)
-     - 1.842, 1.849
-     - 1.842, 1.851
-     - 1.968, 2.004
+     - 1.814, 1.820
+     - 1.747, 1.760
+     - 1.971, 1.977
+   * - largest running Vce (V, device)
+     - 1.412 (lo2_buffer pair)
+     - 1.366 (DIV1 follower)
+     - 1.482 (DIV1), 3.0 in the off DIV3
+   * - CPU s, tune runs included
+     - 2326 (4 tune runs)
+     - 2105 (5 tune runs)
+     - 2531 (4 tune runs)
 
-The tt runs took 42 CPU-minutes each and the ss run 23, so a whole run at
-tt needs about 90 CPU-minutes. The upper band's 3.8 degrees of I/Q error
-is the systematic error of 4.2 above.
+READY's delay is the fault of 5.8. At tt the LO2 frequency lies 0.006%
+outside the 0.1% that the tune search aims at, which is the tune runs'
+thermal settling left at 11 ns. The largest Vce at ss_cold in the lower
+band is an off DIV3 tail, with its base at VSS, whose collector the
+power-down clamps pull to VCC; the running devices stay under 1.5 V. The
+ff run, before the gear fallback of 5.7, stopped in power-down with
+self-heating and at release without it.
+
+The CPU time of a whole run with its tune search is 35 to 42 minutes on a
+loaded machine, against the 30 CPU-minutes aimed at on an idle core. The
+settings that brought it there are those of 5.2 (trapezoidal integration,
+then KLU); self-heating off in the divider chain would save a quarter more
+but moves the swings too far (5.2). No idle-core figure has been taken, and
+the wall time of the sign-off run is recorded below once made.

@@ -130,7 +130,7 @@ sign-off configuration unless a row says otherwise.
      - Whole-macro wake-up at tt with a 1 ps step: READY rose 22 ns after release, because the bridges into the co-simulated sequencer passed x between two thresholds and Icarus counted each clock edge twice.
      - blocker
      - One threshold at half of VDDL on every bridge into the sequencer.
-     - ready_delay_ns printed by the wakeup bench at every corner and band, 50 to 60 ns.
+     - ready_delay_ns printed by the wakeup bench at every corner and band. The double count is gone, but with PD released while CLK is low READY rises 47.2 ns after release, a further fault of the sequencer's clock gate (design notes, 5.8), which signoff/pending lists.
    * - L2
      - ss_cold, PD released: the hv NMOS IREF pass switch lost its drive through body effect, and an ideal 100 uA source drove the pin to 6.96 V.
      - blocker
@@ -145,7 +145,7 @@ sign-off configuration unless a row says otherwise.
      - One VTUNE and one code at every corner left the VCO at 36.69 GHz at ss, so the chain was judged 4.5% off its frequency.
      - major
      - The wakeup bench searches the code and VTUNE for 38.4 GHz with the real bias and loads at its corner, then runs the whole macro there.
-     - code, vtune_v and f_lo2_target_error_pct printed by the wakeup bench.
+     - code, vtune_v and f_lo2_target_error_pct printed by the wakeup bench: -0.106% at tt, +0.002% at ss and -0.057% at ss_cold in the runs of the design notes, 6.1.
    * - L5
      - Lower band, every corner: a 39 ohm band switch in series with the 332 fF band capacitors left the load at a loaded Q of 2.8 and LO2 at 303 mVpp at ss.
      - major
@@ -155,12 +155,12 @@ sign-off configuration unless a row says otherwise.
      - PD high: the VCO core's bases, emitters and tail and lo2_buffer's reference node had no DC path, so each release started from leakage and KLU found the matrix singular.
      - major
      - Every node that loses its bias in power-down is clamped or returned to a rail.
-     - quad_error with every sample converging, lo2_image at ff, and the wakeup bench's operating point.
+     - quad_error with every sample converging, lo2_image at ff (met, -22.9 dBc in the spectrum bench), the spectrum bench without rshunt, and a two-gmin comparison of the power-down operating point (design notes, 4.4 and 4.6).
    * - L8
      - The landed wakeup deck took 5551 CPU-seconds for 95 ns at tt on an idle core.
      - major
      - Trapezoidal integration and the other settings of the design notes, each compared against a fine-step reference run.
-     - The CPU time of the wakeup runs, recorded in the design notes, and the wall time of the CI run.
+     - The CPU time of the wakeup runs, recorded in the design notes (6.1), and the wall time of the CI run. The 30-minute aim on an idle core is not shown.
    * - L9
      - Bench limits at twice the measured time let met rows time out on a loaded machine.
      - minor
@@ -180,7 +180,7 @@ sign-off configuration unless a row says otherwise.
      - 3.6 V and 85 C, inside the specification's range but at no corner: the constant-swing tails reach about 1.75 V, and the reference diodes sit at two Vbe whatever the supply.
      - major
      - The vce_max rule is checked over 3.0 to 3.6 V and -40 to 85 C, and the reference diodes get a collector drop.
-     - Operating points at 3.6 V and 85 C, recorded in the design notes.
+     - The operating_point bench at the four corners and at 3.6 V and 85 C, recorded in the design notes (3.5); the low end of the window at 3.0 V and -40 C is not met.
    * - M5
      - ss_cold, PD high: the power-down IREF path's switch was the same weak hv NMOS, so the pin rose to the source's 2.3 V compliance.
      - minor
