@@ -10,8 +10,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from atrium_lo import figures, measure, noise, probes, raw  # noqa: E402
-from atrium_lo.bench import (ROOT, STDCELLS, SimulationError, StepError, difference,  # noqa: E402
-                             environment, largest_by_cell, macro_files, numbered, parameters, run, scalar)
+from atrium_lo.bench import (ROOT, STDCELLS, SimulationError, difference, environment,  # noqa: E402
+                             largest_by_cell, macro_files, numbered, parameters, run, scalar)
 
 TARGET_HZ = 38.4e9
 VTUNE_FULL = 1.2
@@ -52,11 +52,6 @@ VCE_FROM = RELEASE + 20e-9
 # regular power-down operating point that every block now has.
 OPTIONS = ".options method=trap xmu=0.49 reltol=1e-3 klu"
 
-# At ff and -40 C the kit's thermal network stops the run in power-down,
-# and without it the trapezoidal run still stops as the reference turns
-# on; gear integration without self-heating passes both. A corner whose
-# run stops is run again in this way, and prints so.
-FALLBACK_OPTIONS = ".options method=gear reltol=1e-3 klu"
 
 # The trapezoidal phase error grows with the square of the step, so the tune
 # runs, whose few devices would let the step grow to 1.3 ps, take the step
@@ -306,13 +301,9 @@ def wake(folder, header, netlist, band, params, seed, start, options, prefix):
     top, wrapper = macro_files(folder)
     texts = [netlist.read_text(), top.read_text(), wrapper.read_text(), STDCELLS.read_text()]
     stress = StressMeasures(texts)
-    try:
-        name = prefix.replace("tune", "wakeup")
-        text = wake_deck(header, netlist, params, top, code, vtune, stress, options)
-        plot, logged = run(folder, name, text.replace("write wakeup.raw", f"write {name}.raw"))
-    except StepError as error:
-        error.setting = (code, vtune)
-        raise
+    name = prefix.replace("tune", "wakeup")
+    text = wake_deck(header, netlist, params, top, code, vtune, stress, options)
+    plot, logged = run(folder, name, text.replace("write wakeup.raw", f"write {name}.raw"))
     if plot["time"].real[-1] < WAKE_STOP * 0.999:
         raise SimulationError(f"the whole run ended at {plot['time'].real[-1]:.4g} s")
     results.update(figures.wakeup(plot, band))
@@ -334,25 +325,9 @@ def main():
     folder, header, netlist, band = environment()
     seed = int(os.environ.get("SIGNOFF_SEED", "1") or 1)
 
-    # A run that stops with a time step too small is run again with the
-    # fallback settings, and says so; its search starts from the setting
-    # already found.
-    start = (START_CODE, VTUNE_START, VTUNE_SECOND)
-    for selft, options, prefix in ((1, OPTIONS, "tune"), (0, FALLBACK_OPTIONS, "tune_fallback")):
-        params = parameters(header, band) + f"\n.param hbt_selft={selft}"
-        try:
-            results = wake(folder, header, netlist, band, params, seed, start, options, prefix)
-            break
-        except StepError as error:
-            if not selft:
-                raise
-            if error.setting:
-                code, vtune = error.setting
-                start = (code, vtune, vtune - 0.03 if vtune > VTUNE_START else vtune + 0.03)
-            print(f"wakeup: {error}; running again with gear integration and HBT self-heating off",
-                  file=sys.stderr)
-    print(f"gear_fallback = {1 - selft}")
-    print(f"hbt_selft = {selft}")
+    params = parameters(header, band) + "\n.param hbt_selft=1"
+    results = wake(folder, header, netlist, band, params, seed,
+                   (START_CODE, VTUNE_START, VTUNE_SECOND), OPTIONS, "tune")
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
 

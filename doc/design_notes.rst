@@ -416,13 +416,20 @@ IREF pin to its power-down level in about 15 ns, and PD is released at
 20 ns. A first version started the pin at 1.8 V, which drove the BT beta
 helper at the first step, before VCC had risen, and stopped the run at
 21 ps. The tune runs start the same way with EN high and the pin at 1.8 V,
-so that the bias comes up at once. Where the kit's thermal network still stops a run with a time
-step too small, the bench runs again with self-heating off and prints
-hbt_selft = 0, which signoff/pending then lists. At ff that still left the
-trapezoidal run stopping at the reference's turn-on, with xmu at 0.49 or
-0.45, while gear integration without self-heating passed it, so the second
-run uses gear and prints gear_fallback = 1. The operating_point bench takes
-its operating points without self-heating at every corner, and says so.
+so that the bias comes up at once. Where the kit's thermal network still
+stopped a run with a time step too small, the sign-off run at c0d9364 ran
+it again with gear
+integration and self-heating off. That second run stopped as well at ff
+(7 ns, at the inverted enable) and at ss_cold (4 ns after release, in a
+mixer tail), and passed only at ss in the upper band, where the first run
+had stopped in the VCO's follower tail 4 ns after release (its Vce had just
+been lowered to 0.45 V at ss, 3.0 V and 85 C by the tail drops of 3.5). The
+second run cost most of an hour at each of those corners and brought the
+sign-off run near its two hours, so the wakeup bench now makes one run with
+self-heating, and the corners where the kit's model stops it stand as not
+measured in signoff/pending with a 'tool:' reason. The operating_point
+bench takes its operating points without self-heating at every corner, and
+says so.
 
 5.8 READY one clock early
 -------------------------

@@ -24,7 +24,7 @@ ATRIUM-LO is a local-oscillator hard macro for IHP SG13G2 microwave radios. One 
 
 ## Results
 
-The results table of the latest clean-clone run of `.ci/run` is given in `doc/design_notes.rst`, section 6, with the run that made it. Every figure there comes from a schematic simulation. The rows that are not met yet are listed, with their figures and causes, in `signoff/pending`.
+A clean-clone run of `.ci/run` was made at commit c0d9364. Every figure in it comes from a schematic simulation. Its whole-macro wake-up runs with the sequencer gave, at tt, LO2 valid 11.2 ns (upper band) and 11.6 ns (lower band) after release, a smallest LO1 and LO2 swing of 648.4 and 668.4 mVpp with every output at its ratio and in I/Q order, 177.5 mW in the upper band, and at most 1.263 V across an lv device. At ss in the lower band LO2 was valid after 9.3 ns with 522.9 mVpp. At ff and ss_cold, and at ss in the upper band, the kit's npn13G2 model stopped the runs with a time step too small, so those rows are not measured there. READY rose 47.2 ns after release, one clock early, because PD was released while CLK was low. The design notes (sections 5 and 6) give these runs in full, and `signoff/pending` lists every row that is not met or not measured, with its figure and cause.
 
 ## Tools
 
