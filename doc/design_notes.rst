@@ -530,3 +530,58 @@ settings that brought it there are those of 5.2 (trapezoidal integration,
 then KLU); self-heating off in the divider chain would save a quarter more
 but moves the swings too far (5.2). No idle-core figure has been taken, and
 the wall time of the sign-off run is recorded below once made.
+
+6.2 Sign-off run at c0d9364
+---------------------------
+
+A clean-clone run of `.ci/run` at commit c0d9364 gave the figures below,
+all from the schematic. bias_stability read 77.1 to 82.0 degrees,
+div1_range 632 to 720 mVpp, vco_startup 2.37 to 2.60, vco_tuning 25.8 to
+59.3%, and lo2_image -23.9, -23.1, -22.8 and -25.1 dBc at tt, ss, ff and
+ss_cold. The sequencer's rows were met (no failure, no unknown output, no
+routing violation, 0.801 and 0.220 ns of slack). Every one of the 30
+mismatch samples converged in both bands, and quad_error read 5.13 degrees
+in the lower band and 10.5 in the upper band. The powerdown bench read
+0.217 uA without the sequencer's gates. The wake-up runs are given in the
+table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and band
+     - LO2 valid (ns)
+     - smallest swing (mVpp)
+     - lv stress (V)
+     - power (mW)
+     - LO2 against target (%)
+   * - tt, upper
+     - 11.2
+     - 648.4
+     - 1.263
+     - 177.5
+     - -0.107
+   * - tt, lower
+     - 11.6
+     - 668.4
+     - 1.263
+     - 153.1
+     - -0.105
+   * - ss, lower
+     - 9.3
+     - 522.9
+     - 1.274
+     - 120.4
+     - -0.000
+   * - ss, upper, gear without self-heating
+     - 8.7
+     - 398.3
+     - 1.274
+     -
+     - +0.202
+
+At ff in both bands, at ss_cold in both bands and, with self-heating, at
+ss in the upper band the runs stopped with a time step too small in the
+kit's npn13G2 model, in power-down or a few nanoseconds after release,
+and the repeat with gear integration and without self-heating stopped too
+except at ss in the upper band (5.7). That run's wall time neared the two
+hours that CI allows, so the repeat was taken out of the bench.
