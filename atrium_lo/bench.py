@@ -25,8 +25,6 @@ class SimulationError(RuntimeError):
 class StepError(SimulationError):
     """A run stopped with a time step too small."""
 
-    setting = None
-
 
 # ----------------------------------------------------------------------------
 # Environment and deck files

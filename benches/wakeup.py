@@ -4,7 +4,6 @@
 # =============================================================================
 
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -171,7 +170,7 @@ def search(tuner, code=START_CODE, first=VTUNE_START, second=VTUNE_SECOND):
         first, second = VTUNE_START, VTUNE_SECOND
         wanted = None
         for _ in range(SEARCH_RUNS):
-            (v0, f0), (v1, f1) = points[-2], points[-1]
+            (_, f0), (v1, f1) = points[-2], points[-1]
             if min(f0, f1) <= 0 or f0 == f1:
                 raise SimulationError(f"code {code}: the VCO does not run or does not tune")
             if abs(f1 / TARGET_HZ - 1) < TOLERANCE:
