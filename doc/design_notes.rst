@@ -420,8 +420,9 @@ so that the bias comes up at once. Where the kit's thermal network still
 stopped a run with a time step too small, the sign-off run at c0d9364 ran
 it again with gear
 integration and self-heating off. That second run stopped as well at ff
-(7 ns, at the inverted enable) and at ss_cold (4 ns after release, in a
-mixer tail), and passed only at ss in the upper band, where the first run
+(7 ns, at the inverted enable) and at ss_cold in the lower band (4 ns after
+release, in a mixer tail), and passed at ss_cold in the upper band and at
+ss in the upper band, where the first run
 had stopped in the VCO's follower tail 4 ns after release (its Vce had just
 been lowered to 0.45 V at ss, 3.0 V and 85 C by the tail drops of 3.5). The
 second run cost most of an hour at each of those corners and brought the
@@ -576,12 +577,23 @@ table below.
      - 8.7
      - 398.3
      - 1.274
-     -
+     - not read
      - +0.202
+   * - ss_cold, upper, gear without self-heating
+     - 7.8
+     - 681.5
+     - 1.291
+     - 177.3
+     - +0.302
 
 At ff in both bands, at ss_cold in both bands and, with self-heating, at
 ss in the upper band the runs stopped with a time step too small in the
 kit's npn13G2 model, in power-down or a few nanoseconds after release,
 and the repeat with gear integration and without self-heating stopped too
-except at ss in the upper band (5.7). That run's wall time neared the two
-hours that CI allows, so the repeat was taken out of the bench.
+at ff and at ss_cold in the lower band (5.7). The verdict was SIGNOFF
+FAIL: 12 of the 18 rows passed, the planted fault was caught, and of the
+six that failed, quad_error, pd_current, model_image and function_corners
+were listed, while wake_time and lv_stress, not measured at ff and
+ss_cold, were not yet. The spec group took 4907 s and the whole run 82
+minutes of wall time (30770 CPU-seconds) on eight cores. The repeat was
+then taken out of the bench and those two rows listed.
