@@ -24,7 +24,7 @@ ATRIUM-LO is a local-oscillator hard macro for IHP SG13G2 microwave radios. One 
 
 ## Results
 
-A clean-clone run of `.ci/run` was made at commit c0d9364. Every figure in it comes from a schematic simulation. Its whole-macro wake-up runs with the sequencer gave, at tt, LO2 valid 11.2 ns (upper band) and 11.6 ns (lower band) after release, a smallest LO1 and LO2 swing of 648.4 and 668.4 mVpp with every output at its ratio and in I/Q order, 177.5 mW in the upper band, and at most 1.263 V across an lv device. At ss in the lower band LO2 was valid after 9.3 ns with 522.9 mVpp. At ff and ss_cold, and at ss in the upper band, the kit's npn13G2 model stopped the runs with a time step too small, so those rows are not measured there. READY rose 47.2 ns after release, one clock early, because PD was released while CLK was low. The design notes (sections 5 and 6) give these runs in full, and `signoff/pending` lists every row that is not met or not measured, with its figure and cause.
+A clean-clone run of `.ci/run` was made at commit c0d9364, and its verdict was SIGNOFF FAIL, because two rows that it could not measure at the cold corners were not yet listed as open; they are listed now. Every figure in it comes from a schematic simulation. Its whole-macro wake-up runs with the sequencer gave, at tt, LO2 valid 11.2 ns (upper band) and 11.6 ns (lower band) after release, a smallest LO1 and LO2 swing of 648.4 and 668.4 mVpp with every output at its ratio and in I/Q order, 177.5 mW in the upper band, and at most 1.263 V across an lv device. At ss in the lower band LO2 was valid after 9.3 ns with 522.9 mVpp. At ff and ss_cold, and at ss in the upper band, the kit's npn13G2 model stopped the runs with a time step too small, so those rows are not measured there. READY rose 47.2 ns after release, one clock early, because PD was released while CLK was low. The design notes (sections 5 and 6) give these runs in full, and `signoff/pending` lists every row that is not met or not measured, with its figure and cause.
 
 ## Tools
 
