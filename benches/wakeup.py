@@ -61,14 +61,14 @@ TMAX = "0.7p"
 # -----------------------------------------------------------------------------
 # Tune search: VCO, bias, buffer and DIV1 with its own loads
 # -----------------------------------------------------------------------------
-def tune_deck(header, netlist, params, code, vtune, seed, options=OPTIONS):
+def tune_deck(header, netlist, params, code, vtune, seed):
     return f"""VCO tune run, code {code}, VTUNE {vtune:.4f} V
 .include {header}
 .include {netlist}
 .include {STDCELLS}
 .include {ROOT / 'benches/iref_source.inc'}
 {params}
-{options}
+{OPTIONS}
 
 {POWER_UP}
 {IREF_RUNNING}
@@ -117,15 +117,15 @@ write tune.raw
 
 
 class Tuner:
-    def __init__(self, folder, header, netlist, params, seed, options=OPTIONS, prefix="tune"):
+    def __init__(self, folder, header, netlist, params, seed):
         self.folder, self.header, self.netlist = folder, header, netlist
-        self.params, self.seed, self.options, self.prefix = params, seed, options, prefix
+        self.params, self.seed = params, seed
         self.count = 0
 
     def frequency(self, code, vtune):
         self.count += 1
-        name = f"{self.prefix}_{self.count:02d}"
-        text = tune_deck(self.header, self.netlist, self.params, code, vtune, self.seed, self.options)
+        name = f"tune_{self.count:02d}"
+        text = tune_deck(self.header, self.netlist, self.params, code, vtune, self.seed)
         plot, _ = run(self.folder, name, text.replace("write tune.raw", f"write {name}.raw"))
         t, v = figures.differential(plot, "vcop", "vcon")
         try:
@@ -194,7 +194,7 @@ def search(tuner, code=START_CODE, first=VTUNE_START, second=VTUNE_SECOND):
 # -----------------------------------------------------------------------------
 # Whole macro
 # -----------------------------------------------------------------------------
-def wake_deck(header, netlist, params, top, code, vtune, stress, options=OPTIONS):
+def wake_deck(header, netlist, params, top, code, vtune, stress):
     return f"""Whole-macro wake-up, code {code}, VTUNE {vtune:.4f} V
 .include {header}
 .include {netlist}
@@ -203,7 +203,7 @@ def wake_deck(header, netlist, params, top, code, vtune, stress, options=OPTIONS
 .include {ROOT / 'benches/iref_source.inc'}
 .include {ROOT / 'benches/noise_wakeup.inc'}
 {params}
-{options}
+{OPTIONS}
 
 * supplies and reference
 {POWER_UP}
@@ -288,21 +288,18 @@ class StressMeasures:
         return max(max(abs(highs[number]), abs(lows[number])) for number in range(len(self.pairs)))
 
 
-def wake(folder, header, netlist, band, params, seed, start, options, prefix):
-    """Tune search from a starting code and two VTUNE points, then the whole
-    macro; returns the printed figures."""
+def wake(folder, header, netlist, band, params, seed):
+    """Tune search, then the whole macro; returns the printed figures."""
     results = {}
-    tuner = Tuner(folder, header, netlist, params, seed, options, prefix)
-    code, vtune, hertz, runs = search(tuner, *start)
+    tuner = Tuner(folder, header, netlist, params, seed)
+    code, vtune, hertz, runs = search(tuner)
     results.update(code=code, vtune_v=vtune, vtune_pct=vtune / VTUNE_FULL * 100,
                    f_tune_ghz=hertz / 1e9, tune_runs=runs)
 
     top, wrapper = macro_files(folder)
     texts = [netlist.read_text(), top.read_text(), wrapper.read_text(), STDCELLS.read_text()]
     stress = StressMeasures(texts)
-    name = prefix.replace("tune", "wakeup")
-    text = wake_deck(header, netlist, params, top, code, vtune, stress, options)
-    plot, logged = run(folder, name, text.replace("write wakeup.raw", f"write {name}.raw"))
+    plot, logged = run(folder, "wakeup", wake_deck(header, netlist, params, top, code, vtune, stress))
     if plot["time"].real[-1] < WAKE_STOP * 0.999:
         raise SimulationError(f"the whole run ended at {plot['time'].real[-1]:.4g} s")
     results.update(figures.wakeup(plot, band))
@@ -325,8 +322,7 @@ def main():
     seed = int(os.environ.get("SIGNOFF_SEED", "1") or 1)
 
     params = parameters(header, band) + "\n.param hbt_selft=1"
-    results = wake(folder, header, netlist, band, params, seed,
-                   (START_CODE, VTUNE_START, VTUNE_SECOND), OPTIONS, "tune")
+    results = wake(folder, header, netlist, band, params, seed)
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
 
