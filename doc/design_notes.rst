@@ -437,13 +437,29 @@ says so.
 
 With PD released at 20 ns, 1.95 ns before a rising CLK edge, READY rose
 47.2 ns after release in the whole-macro runs at tt, ss and ss_cold
-(wakeup bench), against 50 to 60 ns. The sequencer's registers take the
-falling edge of CLK through the NOR gate that PD holds, so a release while
-CLK is low gives them a rising gated edge at the release itself, and the
-synchroniser counts it. The sequencer's own bench releases PD while CLK is
-high, where READY rises 52 ns after release. The synchroniser needs its
-first edge at least half a clock after release; this is not mended yet and
-is listed in signoff/pending.
+(wakeup bench, sign-off run at c0d9364), against 50 to 60 ns. The
+sequencer's registers took the falling edge of CLK through a NOR gate that
+PD held low, so a release while CLK was low gave them a rising gated edge
+at the release itself, and the synchroniser counted it. The sequencer's own
+bench released PD only while CLK was high, where READY rose 52 ns after
+release, so it did not see this.
+
+A NAND gate with an inverted PD input (the gated clock high in power-down,
+registers on CLK's fall) removed the edge, but PD then gates an AND-type
+clock gate while CLK is high, and the flow's clock-gating hold check failed
+by 3.77 ns at the fast Liberty corner. The registers now take CLK's rising
+edge through one OR gate with PD. The gated clock is high in power-down; a
+release while CLK is high leaves it high, a release while CLK is low takes
+it low, so the release is never an active edge and the first edge is the
+first rise of CLK after release. PD now changes while CLK is high in the
+flow's timing model, where the OR gate passes no glitch. The sequencer
+bench releases PD at every nanosecond of the clock period in both bands and
+at a random phase in its random sequence, and finds no failure; the RTL
+before the change fails it (READY 40 ns after the first edge). seq_flow
+reads no routing violation and 0.704 and 0.181 ns of slack at the slow and
+fast Liberty corners (signoff sim at tt, gates from the stock flow). In the
+wakeup bench the first rising edge after release at 20.05 ns is at 22 ns,
+so READY is expected 52 ns after release.
 
 5.9 LO2 swing at ss in the whole macro
 --------------------------------------

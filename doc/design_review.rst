@@ -23,7 +23,7 @@ covers the finding, and says where that run has not been made yet.
    * - R1
      - ff, 85 C, PD high, CLK at 100 MHz: the kit's clock-gate cell alone draws 1.4 to 1.7 uA from VDDL, and the budget reached 2.1 uA against 2 uA.
      - blocker
-     - CLK is stopped at the pin by one NOR2 that PD holds low, with no cell ahead of it. Budget 0.5 uA analog, 0.5 uA logic, 0.2 uA gate coupling.
+     - CLK is stopped at the pin by one OR2 that PD holds high, with no cell ahead of it (a NOR2 held low at first; design notes 5.8 give the change). Budget 0.5 uA analog, 0.5 uA logic, 0.2 uA gate coupling.
      - pd_current from the powerdown bench. Not yet run with the sequencer's routed gates as kit transistors, so the row stays pending.
    * - R2
      - VDDL at 1.32 V puts every lv gate at its limit, and the transformer secondary swings about 1.1 V per side, so a varactor or an off coarse switch sees 1.4 to 2.9 V.

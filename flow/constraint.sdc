@@ -7,7 +7,7 @@ current_design sequencer
 # ----------------------------------------------------------------------------
 # Clock
 # ----------------------------------------------------------------------------
-# The registers take the falling edge of clk through the NOR gate with pd.
+# The registers take the rising edge of clk through the OR gate with pd.
 set clk_period 10.0
 create_clock -name clk -period $clk_period [get_ports clk]
 set_clock_uncertainty 0.2 [get_clocks clk]
@@ -16,7 +16,7 @@ set_clock_uncertainty 0.2 [get_clocks clk]
 # Ports
 # ----------------------------------------------------------------------------
 # Inputs are modelled as launched from clk's rising edge, which times the
-# synchronisers, the reset recovery and the gating check on the NOR gate.
+# synchronisers, the reset recovery and the gating check on the clock gate.
 set control_inputs [get_ports {rst_n pd band}]
 set_input_delay -clock clk -max 2.0 $control_inputs
 set_input_delay -clock clk -min 0.0 $control_inputs

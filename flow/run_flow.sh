@@ -106,11 +106,11 @@ for corner in slow fast; do
         echo "run_flow: no slack read at $corner" >&2
         exit 1
     fi
-    # CLK must reach one NOR gate and nothing else, ahead of any buffer.
+    # CLK must reach one OR gate and nothing else, ahead of any buffer.
     clk_loads="$(grep -c '^clk_load' "$corner_log" || true)"
-    if [ "$clk_loads" != 1 ] || ! grep -q '^clk_load .* sg13g2_nor2' "$corner_log"; then
+    if [ "$clk_loads" != 1 ] || ! grep -q '^clk_load .* sg13g2_or2' "$corner_log"; then
         grep '^clk_load' "$corner_log" >&2 || true
-        echo "run_flow: CLK drives more than its NOR gate" >&2
+        echo "run_flow: CLK drives more than its clock gate" >&2
         exit 1
     fi
     slack[$corner]="$(awk -v s="$setup" -v h="$hold" 'BEGIN { printf "%.3f", (s < h ? s : h) }')"

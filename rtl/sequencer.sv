@@ -36,9 +36,12 @@ module sequencer (
     assign en      = ~pd & rst_n;
     assign reset_n = ~pd & rst_n;
 
-    // CLK stops at the pin while PD is high: one NOR gate, no cell ahead of it.
-    // Registers take the falling edge of CLK.
-    assign clk_gated = ~(clk | pd);
+    // CLK stops at the pin while PD is high: one OR gate, no cell ahead of
+    // it. Registers take the rising edge of CLK. The gated clock sits high in
+    // power-down, so a release while CLK is high leaves it high and a release
+    // while CLK is low only takes it low: the release itself is never an
+    // edge, and the first edge is the first rise of CLK after release.
+    assign clk_gated = clk | pd;
 
     // Band latch, transparent in power-down, closed at release
     always_latch begin

@@ -58,7 +58,7 @@ module sequencer_model (
     always @(pd or rst_n) if (pd || !rst_n) clear_state();
 
     // ------------------------------------------------------------------------
-    // One falling clock edge
+    // One rising clock edge
     // ------------------------------------------------------------------------
     // Values before the edge drive every decision, as in a register stage.
     task automatic clock_edge;
@@ -110,7 +110,7 @@ module sequencer_model (
         end
     endtask
 
-    always @(negedge clk) if (!pd && rst_n) clock_edge();
+    always @(posedge clk) if (!pd && rst_n) clock_edge();
 
     // ------------------------------------------------------------------------
     // Outputs

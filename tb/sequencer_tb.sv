@@ -121,8 +121,9 @@ module sequencer_tb;
     // ------------------------------------------------------------------------
     // Helpers
     // ------------------------------------------------------------------------
-    // PD is released only while CLK is high: a release while CLK is low lets
-    // the NOR gate's output rise with the reset's removal, a race.
+    // Releases PD 1.5 ns into CLK's high phase, so that the later checks can
+    // place READY's edge; test_wake and the random sequence release at other
+    // phases.
     task automatic release_pd(output realtime release_time);
         @(posedge clk);
         #1.5;
@@ -168,15 +169,16 @@ module sequencer_tb;
     task automatic test_wake;
         realtime release_time, rise_time, first_edge;
         for (int band_value = 0; band_value < 2; band_value++) begin
-            // PD release at each nanosecond of CLK's high phase
-            for (int phase = 1; phase <= 5; phase++) begin
+            // PD release at each nanosecond of the clock period, in both of
+            // CLK's phases: the release itself must never count as an edge
+            for (int phase = 1; phase <= 10; phase++) begin
                 test_name = $sformatf("wake pd band %0d phase %0d", band_value, phase);
                 power_down(band_value[0]);
                 @(posedge clk);
                 #(phase - 0.5);
                 pd = 1'b0;
                 release_time = $realtime;
-                @(negedge clk);
+                @(posedge clk);
                 first_edge = $realtime;
                 wait_ready(100.0, rise_time);
                 if (rise_time < 0) begin
@@ -334,7 +336,7 @@ module sequencer_tb;
     // ------------------------------------------------------------------------
     // BAND edge swept across READY's edge
     // ------------------------------------------------------------------------
-    // READY's edge is 53.5 ns after a release at 10k+2 ns. A BAND edge more
+    // READY's edge is 58.5 ns after a release at 10k+2 ns. A BAND edge more
     // than two clocks before it reaches the state machine in time, so READY
     // must first rise with the new band in force.
     task automatic test_sweep;
@@ -344,8 +346,8 @@ module sequencer_tb;
                 test_name = $sformatf("sweep from band %0d, step %0d", start, step);
                 power_down(start[0]);
                 release_pd(release_time);
-                ready_edge = release_time + 53.5;
-                #(53.5 + step + 0.5);
+                ready_edge = release_time + 58.5;
+                #(58.5 + step + 0.5);
                 band = ~start[0];
                 band_time = $realtime;
                 if (band_time < ready_edge) begin
@@ -389,7 +391,10 @@ module sequencer_tb;
                 pd = 1'b1;
                 #($urandom_range(40, 1));
                 if ($urandom_range(1)) band = ~band;
-                release_pd(release_time);
+                // released at a random phase of the clock, off its edges
+                @(posedge clk);
+                #($urandom_range(9, 0) + 0.25);
+                pd = 1'b0;
             end else if (choice < 85) begin
                 rst_n = 1'b0;
                 #($urandom_range(40, 1));
