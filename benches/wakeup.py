@@ -28,6 +28,13 @@ START_CODE = 1
 # which is read late.
 TUNE_STOP = 11e-9
 TUNE_WINDOW = 2e-9
+
+# The VCO's devices are still warming at 11 ns: at tt the frequency falls
+# by another 0.12% before it settles near 25 ns. The first tune run of a
+# corner runs to 25 ns and reads both windows; their difference, which the
+# code and VTUNE barely move since it comes from the HBTs' own heating,
+# corrects every later short run to its settled frequency.
+SETTLED_STOP = 25e-9
 TUNE_KICK_START = 2e-9
 TUNE_KICK_LENGTH = 3e-9
 
@@ -61,7 +68,7 @@ TMAX = "0.7p"
 # -----------------------------------------------------------------------------
 # Tune search: VCO, bias, buffer and DIV1 with its own loads
 # -----------------------------------------------------------------------------
-def tune_deck(header, netlist, params, code, vtune, seed):
+def tune_deck(header, netlist, params, code, vtune, seed, stop=TUNE_STOP):
     return f"""VCO tune run, code {code}, VTUNE {vtune:.4f} V
 .include {header}
 .include {netlist}
@@ -106,7 +113,7 @@ cl4        lo1qn  0      65f
 
 {noise.sources({"tank": ("tp", "tn")}, TUNE_KICK_START, TUNE_KICK_LENGTH, seed)}
 
-.tran {TMAX} {TUNE_STOP:.4g} 0 {TMAX} uic
+.tran {TMAX} {stop:.4g} 0 {TMAX} uic
 .control
 save v(vcop) v(vcon) v(tp) v(tn)
 run
@@ -117,22 +124,34 @@ write tune.raw
 
 
 class Tuner:
+    """Settled VCO frequency at a code and VTUNE: the first run is long and
+    gives the thermal offset that corrects the short runs after it."""
+
     def __init__(self, folder, header, netlist, params, seed):
         self.folder, self.header, self.netlist = folder, header, netlist
         self.params, self.seed = params, seed
         self.count = 0
+        self.offset = None
 
     def frequency(self, code, vtune):
         self.count += 1
         name = f"tune_{self.count:02d}"
-        text = tune_deck(self.header, self.netlist, self.params, code, vtune, self.seed)
+        stop = SETTLED_STOP if self.offset is None else TUNE_STOP
+        text = tune_deck(self.header, self.netlist, self.params, code, vtune, self.seed, stop)
         plot, _ = run(self.folder, name, text.replace("write tune.raw", f"write {name}.raw"))
         t, v = figures.differential(plot, "vcop", "vcon")
         try:
-            hertz = measure.frequency(t, v, t[-1] - TUNE_WINDOW, t[-1])
+            short = measure.frequency(t, v, TUNE_STOP - TUNE_WINDOW, TUNE_STOP)
+            late = measure.frequency(t, v, stop - TUNE_WINDOW, stop)
         except measure.MeasureError:
-            hertz = 0.0
-        print(f"tune run {self.count}: code {code}, VTUNE {vtune:.4f} V, {hertz / 1e9:.4f} GHz", file=sys.stderr)
+            short = late = 0.0
+        if self.offset is None:
+            if late <= 0:
+                raise SimulationError(f"code {code}: the VCO does not run in the first tune run")
+            self.offset = short - late
+        hertz = short - self.offset if short > 0 else 0.0
+        print(f"tune run {self.count}: code {code}, VTUNE {vtune:.4f} V, {short / 1e9:.4f} GHz at "
+              f"{TUNE_STOP * 1e9:.0f} ns, {hertz / 1e9:.4f} GHz settled", file=sys.stderr)
         return hertz
 
 
@@ -294,7 +313,8 @@ def wake(folder, header, netlist, band, params, seed):
     tuner = Tuner(folder, header, netlist, params, seed)
     code, vtune, hertz, runs = search(tuner)
     results.update(code=code, vtune_v=vtune, vtune_pct=vtune / VTUNE_FULL * 100,
-                   f_tune_ghz=hertz / 1e9, tune_runs=runs)
+                   f_tune_ghz=hertz / 1e9, tune_runs=runs,
+                   tune_thermal_offset_mhz=tuner.offset / 1e6)
 
     top, wrapper = macro_files(folder)
     texts = [netlist.read_text(), top.read_text(), wrapper.read_text(), STDCELLS.read_text()]
