@@ -7,6 +7,7 @@ $SIGNOFF_NETLIST and must fail whenever a simulation fails."""
 
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -67,6 +68,16 @@ def macro_files(folder, sequencer=True):
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
+# CPU seconds (user and system) of each run by deck name, from the
+# children's resource usage; ngspice's own rusage times are wall-clock.
+CPU_SECONDS = {}
+
+
+def _children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def run(folder, name, text, waves=True):
     """Runs one deck; returns its raw plot (None without waves) and its log."""
     deck = folder / f"{name}.sp"
@@ -75,9 +86,11 @@ def run(folder, name, text, waves=True):
     deck.write_text(text)
     if result.exists():
         result.unlink()
+    start = _children_cpu()
     with open(log, "w") as stream:
         status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
                                 stdout=stream, stderr=subprocess.STDOUT)
+    CPU_SECONDS[name] = _children_cpu() - start
     logged = log.read_text(errors="replace")
     if re.search(r"timestep too small", logged, re.I):
         raise StepError(f"{deck}: the run stopped with a time step too small, see {log}")

@@ -9,8 +9,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from atrium_lo import figures, measure, noise, probes, raw  # noqa: E402
-from atrium_lo.bench import (ROOT, STDCELLS, SimulationError, difference, environment,  # noqa: E402
-                             largest_by_cell, macro_files, numbered, parameters, run, scalar)
+from atrium_lo.bench import (CPU_SECONDS, ROOT, STDCELLS, SimulationError, difference,  # noqa: E402
+                             environment, largest_by_cell, macro_files, numbered, parameters,
+                             run, scalar)
 
 TARGET_HZ = 38.4e9
 VTUNE_FULL = 1.2
@@ -54,9 +55,11 @@ VCE_FROM = RELEASE + 20e-9
 # Integration settings shared by the tune runs and the whole run, because
 # the method alone moves the VCO frequency by about 0.2%. Plain trapezoidal
 # integration rings on the bias turn-on at ss_cold and stops with a time
-# step too small, so xmu takes it 2% toward backward Euler. KLU needs the
-# regular power-down operating point that every block now has.
-OPTIONS = ".options method=trap xmu=0.49 reltol=1e-3 klu"
+# step too small, so xmu takes it 2% toward backward Euler. The solver is
+# ngspice's default Sparse: KLU stopped the run at ff and -40 C in
+# power-down at a CLK edge, where the off devices' conductances are tiny,
+# and Sparse gives the same figures at tt to within 0.01% for 10% more CPU.
+OPTIONS = ".options method=trap xmu=0.49 reltol=1e-3"
 
 
 # The trapezoidal phase error grows with the square of the step, so the tune
@@ -334,6 +337,8 @@ def wake(folder, header, netlist, band, params, seed):
     wanted = TARGET_HZ * (3 / 8 if band else 1 / 4)
     results["f_lo2_target_error_pct"] = (results["f_lo2_i_ghz"] * 1e9 / wanted - 1) * 100
     print(f"largest Vce at {blocks[worst_cell][1]}", file=sys.stderr)
+    results["cpu_tune_s"] = sum(seconds for name, seconds in CPU_SECONDS.items() if name.startswith("tune"))
+    results["cpu_whole_run_s"] = CPU_SECONDS["wakeup"]
     return results
 
 

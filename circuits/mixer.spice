@@ -46,13 +46,19 @@ xcoupb  GMN    baseb  cap_cmim w=8.51u l=8.51u
 xfeeda  ref    basea  VSS     rppd w=0.5u l=4.7u
 xfeedb  ref    baseb  VSS     rppd w=0.5u l=4.7u
 
-* divider, 90 uA, 2.07 V at tt, 2.1 ns with the coupling capacitors
+* divider, 0.27 mA, 2.07 V at tt
 * The base level follows VCC rather than VSS, because the quad emitters do.
 * That keeps the pair's Vce under 1.4 V and its collector junction off at
 * every corner, with base currents included.
-xrefon  reftop ENB   VCC   VCC  sg13_hv_pmos w=4u l=0.45u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xreftop reftop ref    VSS     rppd w=0.5u l=23.8u
-xrefbot ref    VSS    VSS     rppd w=0.5u l=47.3u
+* The bases must be up before BT turns the tails on, or the tails start in
+* saturation; at ss_cold that stopped the wake-up run. The top capacitor
+* compensates the divider against the 0.26 pF of both bases (Ctop*Rtop =
+* Cbot*Rbot), so ref steps to its level as the switch closes, and the
+* 1.8 kohm divider leaves 1.4 ns for the residue.
+xrefon  reftop ENB   VCC   VCC  sg13_hv_pmos w=12u l=0.45u ng=3 as=1.8p ad=1.8p ps=15.6u pd=15.6u  $ 0.1 V at 0.27 mA
+xreftop reftop ref    VSS     rppd w=0.5u l=7.9u
+xrefbot ref    VSS    VSS     rppd w=0.5u l=15.7u
+xcff    reftop ref    cap_cmim w=18.3u l=18.3u             $ 0.5 pF
 
 * ----------------------------------------------------------------------------
 * Switching quad

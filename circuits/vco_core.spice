@@ -8,8 +8,11 @@
 * Base bias
 * ----------------------------------------------------------------------------
 * divider, cut in power-down
-xsw      VCC      ENB      ntop     VCC   sg13_hv_pmos w=4u l=0.45u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xrtop    ntop     nbias    VSS      rppd w=1u l=8u              $ 2.1 kohm, 0.23 V below VCC
+* The switch is wide so that the follower's base is up before BT turns the
+* tails on: with w=4u at ss the follower's sink started in saturation and
+* the wake-up run stopped there.
+xsw      VCC      ENB      ntop     VCC   sg13_hv_pmos w=16u l=0.45u ng=4 as=2.4p ad=2.4p ps=20.8u pd=20.8u
+xrtop    ntop     nbias    VSS      rppd w=1u l=11.4u             $ 3.0 kohm, 0.34 V below VCC with the switch
 xrbot    nbias    VSS      VSS      rppd w=1u l=110u            $ 29 kohm, 0.11 mA
 xclamp   nbias    ENB      VSS      VSS   sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xcnb     nbias    VSS      cap_cmim w=10u l=10u                 $ 0.15 pF, 0.3 ns

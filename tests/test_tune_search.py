@@ -4,11 +4,13 @@
 import importlib.util
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 SPEC = importlib.util.spec_from_file_location("wakeup", Path(__file__).parent.parent / "benches/wakeup.py")
 wakeup = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(wakeup)
+raw = wakeup.raw
 
 
 class FakeVco:
@@ -52,3 +54,33 @@ def test_a_search_from_a_known_setting_is_short():
     assert code == 1
     assert abs(hertz / 38.4e9 - 1) < wakeup.TOLERANCE
     assert runs <= 4
+
+
+class WarmingRuns:
+    """Stands in for the tune runs: a VCO 0.12% above its settled 38.4 GHz
+    at 11 ns, falling with a 4 ns time constant as it warms."""
+
+    def __init__(self):
+        self.stops = []
+
+    def __call__(self, folder, name, text):
+        stop = float(text.split(".tran ")[1].split()[1])
+        self.stops.append(stop)
+        t = np.arange(0.0, stop, 0.2e-12)
+        hertz = 38.4e9 * (1 + 0.0012 * np.exp(-(t - 11e-9) / 4e-9))
+        phase = 2 * np.pi * np.cumsum(hertz) * 0.2e-12
+        plot = raw.Plot("tune", "tran", "real", {"time": t, "v(vcop)": np.sin(phase), "v(vcon)": -np.sin(phase)})
+        return plot, ""
+
+
+def test_the_first_run_is_long_and_corrects_the_short_ones(monkeypatch):
+    runs = WarmingRuns()
+    monkeypatch.setattr(wakeup, "run", runs)
+    tuner = wakeup.Tuner(Path("."), Path("header"), Path("netlist"), "", 1)
+    settled = tuner.frequency(1, 0.6)
+    corrected = tuner.frequency(1, 0.6)
+    assert runs.stops == pytest.approx([wakeup.SETTLED_STOP, wakeup.TUNE_STOP])
+    assert tuner.offset > 0
+    assert settled == pytest.approx(38.4e9, rel=1e-4)
+    assert 0.0010 < tuner.offset / 38.4e9 < 0.0017
+    assert corrected == pytest.approx(settled, rel=1e-6)
