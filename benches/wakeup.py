@@ -36,6 +36,8 @@ TUNE_WINDOW = 2e-9
 # code and VTUNE barely move since it comes from the HBTs' own heating,
 # corrects every later short run to its settled frequency.
 SETTLED_STOP = 25e-9
+CONFIRM_RUNS = 2
+CONFIRM_STEP = 0.02
 TUNE_KICK_START = 2e-9
 TUNE_KICK_LENGTH = 3e-9
 
@@ -137,9 +139,18 @@ class Tuner:
         self.offset = None
 
     def frequency(self, code, vtune):
+        """Settled frequency: the first run is long, later ones short and
+        corrected by the offset."""
+        return self._run(code, vtune, long=self.offset is None)
+
+    def settled(self, code, vtune):
+        """A long run at the found setting, which renews the offset there."""
+        return self._run(code, vtune, long=True)
+
+    def _run(self, code, vtune, long):
         self.count += 1
         name = f"tune_{self.count:02d}"
-        stop = SETTLED_STOP if self.offset is None else TUNE_STOP
+        stop = SETTLED_STOP if long else TUNE_STOP
         text = tune_deck(self.header, self.netlist, self.params, code, vtune, self.seed, stop)
         plot, _ = run(self.folder, name, text.replace("write tune.raw", f"write {name}.raw"))
         t, v = figures.differential(plot, "vcop", "vcon")
@@ -148,14 +159,28 @@ class Tuner:
             late = measure.frequency(t, v, stop - TUNE_WINDOW, stop)
         except measure.MeasureError:
             short = late = 0.0
-        if self.offset is None:
+        if long:
             if late <= 0:
-                raise SimulationError(f"code {code}: the VCO does not run in the first tune run")
+                raise SimulationError(f"code {code}: the VCO does not run in a long tune run")
             self.offset = short - late
         hertz = short - self.offset if short > 0 else 0.0
         print(f"tune run {self.count}: code {code}, VTUNE {vtune:.4f} V, {short / 1e9:.4f} GHz at "
-              f"{TUNE_STOP * 1e9:.0f} ns, {hertz / 1e9:.4f} GHz settled", file=sys.stderr)
+              f"{TUNE_STOP * 1e9:.0f} ns, {hertz / 1e9:.4f} GHz settled"
+              f"{' (long run)' if long else ''}", file=sys.stderr)
         return hertz
+
+
+def tune(tuner):
+    """Search with short runs, then confirm the setting with a long run, whose
+    renewed offset restarts a short search nearby if it misses the target:
+    the offset moves by up to a third with VTUNE."""
+    code, vtune, hertz, _ = search(tuner)
+    for _ in range(CONFIRM_RUNS):
+        hertz = tuner.settled(code, vtune)
+        if abs(hertz / TARGET_HZ - 1) < TOLERANCE:
+            break
+        code, vtune, hertz, _ = search(tuner, code, vtune, vtune + CONFIRM_STEP)
+    return code, vtune, hertz, tuner.count
 
 
 def next_vtune(points):
@@ -314,7 +339,7 @@ def wake(folder, header, netlist, band, params, seed):
     """Tune search, then the whole macro; returns the printed figures."""
     results = {}
     tuner = Tuner(folder, header, netlist, params, seed)
-    code, vtune, hertz, runs = search(tuner)
+    code, vtune, hertz, runs = tune(tuner)
     results.update(code=code, vtune_v=vtune, vtune_pct=vtune / VTUNE_FULL * 100,
                    f_tune_ghz=hertz / 1e9, tune_runs=runs,
                    tune_thermal_offset_mhz=tuner.offset / 1e6)

@@ -470,6 +470,57 @@ sine source. The function_corners row stays open at ss, with three attempts
 recorded in 3.4, 4.5 and the transconductor of Nx=2 in the same spectrum
 runs (379 mVpp, but 4.5 degrees of quadrature error at ff).
 
+5.10 Tune runs read before the VCO had warmed
+---------------------------------------------
+
+In the sign-off run at c0d9364 LO2 ended 0.105% (lower band) and 0.107%
+(upper band) below its target at tt, outside the 0.1% that the wakeup bench
+must show, while the tune search had read 38.398 GHz. The same tune deck
+(code 1, VTUNE 0.530 V, schematic) run on to 41 ns reads, over 2 ns windows,
+38.398 GHz at 11 ns, 38.363 at 15 ns, 38.353 at 21 ns and 38.351 GHz from
+25 ns on: the HBTs' self-heating moves the frequency 0.12% after the 11 ns
+at which the tune runs were read. The first tune run of each corner now
+runs to 25 ns and reads both windows; their difference corrects every later
+11 ns run, so the search finds the settled frequency for one longer run.
+The bench prints the correction as tune_thermal_offset_mhz.
+
+5.11 Wake-up runs stopped at ff, ss_cold and ss
+-----------------------------------------------
+
+The runs that 5.7 left stopped had two causes, found with slices of the
+sign-off run's own wake-up decks (same settings, stopped a few ns past the
+failure, schematic):
+
+- At ff and -40 C the run stopped in power-down at 12.1 ns, on a CLK edge,
+  with KLU. The same slice with CLK held still, with Sparse, or with KLU and
+  gmin at 1e-10, ran through; gear integration did not help, and
+  self-heating off made it stop earlier (2.6 ns). The off devices' tiny
+  conductances at -40 C leave KLU a matrix it cannot factor well. With
+  Sparse the ff slices in both bands ran past the release. A tt slice to
+  45 ns reads every frequency, swing and the supply current within 0.01%
+  of KLU's, for 10% more CPU (996 against 908 s), so the wakeup bench now
+  uses Sparse.
+
+- At ss_cold (both bands) the run stopped 3.3 to 3.5 ns after release in a
+  mixer tail, and at ss in the upper band 4 ns after release in the VCO
+  follower's sink. In both, BT turned the tail on while the node above it
+  was still low: the mixer's transconductor bases come from a divider with
+  a 2.4 ns time constant, which had reached 1.2 V when the tail's Vce was
+  0.06 V with 0.85 V of forward Vbc; the VCO follower's base came up behind
+  a 4 um switch, so its sink sat at 0.3 V of Vce. Sparse and KLU stopped at
+  the same instant; gear integration, or self-heating off, let the ss slice
+  through. These are circuit faults rather than the solver's: the mixer's
+  divider now draws 0.27 mA and is compensated by 0.5 pF across its top
+  resistor (Ctop·Rtop = Cbot·Rbot with the bases' 0.26 pF), so its level
+  steps up as the switch closes and the residue settles with 1.4 ns; the
+  VCO follower's switch is 16 um, with 0.9 kohm more in the divider to keep
+  its level (the largest Vce at ff, 3.6 V and 85 C is 1.393 V, in that
+  sink; operating_point bench with --at temp=85, without self-heating).
+  Slices with these changes ran through at ss_cold in both bands, at ss in
+  the upper band and at ff in the upper band. The spectrum bench at tt
+  reads an image of -24.0 dBc and 678 mVpp at the LO2 pins in the upper
+  band afterwards (-23.9 dBc before).
+
 6 Whole macro
 =============
 

@@ -84,3 +84,35 @@ def test_the_first_run_is_long_and_corrects_the_short_ones(monkeypatch):
     assert settled == pytest.approx(38.4e9, rel=1e-4)
     assert 0.0010 < tuner.offset / 38.4e9 < 0.0017
     assert corrected == pytest.approx(settled, rel=1e-6)
+
+
+class WarmingVco(WarmingRuns):
+    """FakeVco's curves, 38.4 GHz settled at 0.5 V on code 1, warming by an
+    offset that grows by a third for each 0.1 V of VTUNE."""
+
+    def __call__(self, folder, name, text):
+        words = text.split("\n")[0].replace(",", "").split()
+        code, vtune = int(words[4]), float(words[6])
+        stop = float(text.split(".tran ")[1].split()[1])
+        self.stops.append(stop)
+        shift = vtune - 0.5
+        settled = (38.4 - 1.2 * (code - 1) - 4.0 * shift + 1.5 * shift ** 2) * 1e9
+        warming = 0.0012 * (1 + shift / 0.3)
+        t = np.arange(0.0, stop, 0.2e-12)
+        hertz = settled * (1 + warming * np.exp(-(t - 11e-9) / 4e-9))
+        phase = 2 * np.pi * np.cumsum(hertz) * 0.2e-12
+        plot = raw.Plot("tune", "tran", "real", {"time": t, "v(vcop)": np.sin(phase), "v(vcon)": -np.sin(phase)})
+        return plot, ""
+
+
+def test_a_long_run_confirms_the_setting(monkeypatch):
+    runs = WarmingVco()
+    monkeypatch.setattr(wakeup, "run", runs)
+    tuner = wakeup.Tuner(Path("."), Path("header"), Path("netlist"), "", 1)
+    code, vtune, hertz, count = wakeup.tune(tuner)
+    assert code == 1
+    assert vtune == pytest.approx(0.5, abs=0.005)
+    assert abs(hertz / 38.4e9 - 1) < wakeup.TOLERANCE
+    assert runs.stops[0] == pytest.approx(wakeup.SETTLED_STOP)
+    assert runs.stops[-1] == pytest.approx(wakeup.SETTLED_STOP)
+    assert count == len(runs.stops) <= 10
