@@ -427,8 +427,9 @@ had stopped in the VCO's follower tail 4 ns after release (its Vce had just
 been lowered to 0.45 V at ss, 3.0 V and 85 C by the tail drops of 3.5). The
 second run cost most of an hour at each of those corners and brought the
 sign-off run near its two hours, so the wakeup bench now makes one run with
-self-heating, and the corners where the kit's model stops it stand as not
-measured in signoff/pending with a 'tool:' reason. The operating_point
+self-heating. The corners where it stopped were then listed as not
+measured with a 'tool:' reason, until 5.11 found the causes in the solver
+and in the start-up order; since then every run finishes (6.3). The operating_point
 bench takes its operating points without self-heating at every corner, and
 says so.
 
@@ -482,7 +483,25 @@ must show, while the tune search had read 38.398 GHz. The same tune deck
 at which the tune runs were read. The first tune run of each corner now
 runs to 25 ns and reads both windows; their difference corrects every later
 11 ns run, so the search finds the settled frequency for one longer run.
-The bench prints the correction as tune_thermal_offset_mhz.
+The correction moves with VTUNE: 64.5 MHz at 0.6 V against 46.8 MHz at
+0.53 V at tt, so a second long run at the setting found confirms it and
+renews the correction there, and a short search resumes from it if the
+target is missed. The bench prints the correction as
+tune_thermal_offset_mhz.
+
+The tune deck still does not warm like the whole macro. At ss (code 1,
+VTUNE 0.2535 V, schematic) the tune deck reads 38.466 GHz at 11 ns and
+settles 70 MHz lower, at 38.396 GHz, while the whole macro at the same
+setting, released at once with the pin precharged and read over 2 ns
+windows, rises from 38.452 GHz at 11 ns to 38.466 GHz from 21 ns on: 0.18%
+above the tune deck's settled figure. At tt the same difference is about
+0.02%. Its cause is not found. A confirmation run of the whole macro at
+the setting found was tried and dropped: started with the IREF pin
+precharged, it stopped with a time step too small in the BT beta helper
+within 1 ns at tt, ss_cold and ff (pin at 1.8 V) and at ff (pin at 1.0 V),
+and started from an empty pin it would cost some 14 CPU-minutes a corner
+and band, which the sign-off run's two hours do not hold at ff. The LO2
+frequency error that remains is listed in signoff/pending with its figures.
 
 5.11 Wake-up runs stopped at ff, ss_cold and ss
 -----------------------------------------------
@@ -664,3 +683,114 @@ were listed, while wake_time and lv_stress, not measured at ff and
 ss_cold, were not yet. The spec group took 4907 s and the whole run 82
 minutes of wall time (30770 CPU-seconds) on eight cores. The repeat was
 then taken out of the bench and those two rows listed.
+
+6.3 Wake-up runs at every corner after the start-up repairs
+-----------------------------------------------------------
+
+The wakeup bench was run at all four corners in both bands with
+`signoff sim` at commit 31cbcbf (the start-up repairs of 5.11, Sparse, and
+the first long tune run of 5.10, but not yet its second long run), eight
+runs at once on the eight cores of this machine, with a few short slices
+beside them part of the time. Every run finished its 110 ns; none stopped
+with a time step too small. Every figure is from the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and band
+     - LO2 valid (ns)
+     - smallest swing (mVpp)
+     - lv stress (V)
+     - power (mW)
+     - LO2 against target (%)
+     - whole run (CPU s)
+   * - tt, upper
+     - 10.9
+     - 647.6
+     - 1.263
+     - 178.7
+     - +0.071
+     - 2919
+   * - tt, lower
+     - 11.3
+     - 667.5
+     - 1.263
+     - 154.2
+     - +0.067
+     - 2983
+   * - ss, upper
+     - 8.6
+     - 377.9
+     - 1.274
+     - 140.5
+     - +0.187
+     - 2464
+   * - ss, lower
+     - 9.2
+     - 521.3
+     - 1.274
+     - 121.3
+     - +0.174
+     - 2564
+   * - ss_cold, upper
+     - 7.7
+     - 660.3
+     - 1.291
+     - 176.7
+     - +0.163
+     - 3450
+   * - ss_cold, lower
+     - 8.3
+     - 714.6
+     - 1.291
+     - 154.4
+     - +0.157
+     - 3495
+   * - ff, upper
+     - 6.3
+     - 771.0
+     - 1.260
+     - 237.7
+     - +0.224
+     - 3887
+   * - ff, lower
+     - 7.0
+     - 650.6
+     - 1.260
+     - 206.1
+     - +0.201
+     - 3927
+
+Every output ran at its ratio and in I/Q order. The LO2 image read
+-23.9 dBc at tt, -23.0 dBc at ss, -22.9 dBc at ff and -25.2 dBc at ss_cold
+in the upper band. The IREF pin sat at 1.747 to 1.971 V in power-down and
+1.757 to 1.978 V running, with the reference current at 100.0 uA. The tune runs of
+each corner and band cost 408 to 456 CPU-seconds (four or five runs) at tt,
+ss and ss_cold, and 1178 to 1183 CPU-seconds (twelve runs, the search moving from code 1 to
+code 2) at ff.
+
+READY read 47.2 ns after release in these runs because the co-simulation
+loaded a sequencer built before the change of 5.8 (the runs do not rebuild
+it; `make rtl` does, and CI runs it first). The rebuilt sequencer, alone in
+ngspice's co-simulation with the same CLK and PD sources, raises READY
+52.1 ns after release.
+
+LO2 ends 0.16 to 0.22% above its target at ss, ss_cold and ff, against the
+0.1% aimed at, because the tune deck warms differently from the whole macro
+(5.10); at tt it ends 0.07% above. The second long tune run of 5.10 moves
+the tt figure toward zero and leaves the slow corners' difference. LO2 at
+ss in the upper band is 377.9 mVpp, under the 400 mVpp of function_corners
+(5.9). In the lower band the largest Vce is 3.0 to 3.3 V across the off
+DIV3's tails, whose bases the clamps hold at VSS while their collectors
+sit near VCC; a device with its base held at its emitter is not limited by
+the open-base 1.6 V that the kit states, but the 1.6 V aim is not met there
+and is listed in signoff/pending. The running devices stay at or under
+1.52 V (an lo2_buffer pair at ff).
+
+The whole runs cost 2464 to 3927 CPU-seconds, 41 to 65 CPU-minutes, against
+the 30 CPU-minutes aimed at on an idle core; none of them ran on an idle
+machine, and no idle-core figure was taken. The settings are those of 5.2
+and 5.3 with Sparse in place of KLU (5.11), which costs 10% more. At ff
+the tune search and the whole run took about 90 minutes of wall time, the
+longest path of the sign-off run, so the wakeup bench's limit is 118
+minutes.

@@ -64,7 +64,7 @@ covers the finding, and says where that run has not been made yet.
      - The CPU table left out the planted faults and the drawn DIV1, and the 12 minutes of a wakeup run were a guess.
      - major
      - Every configuration and fault is in the table, and one wakeup run at ss is timed.
-     - The timed ss wakeup run, not yet made because no 95 ns wakeup run has finished (the design notes give the CPU time seen so far), and the wall time of the CI run.
+     - The wakeup runs at every corner print their CPU time: 2464 to 2564 CPU-seconds at ss, with eight such runs at once on eight cores (design notes 6.3); no run on an idle core has been timed. The wall time of the CI run.
    * - R10
      - ss_cold: lv switches at the secondary's 0.6 V get too little drive, and a short varactor steps at the ends of the VTUNE window.
      - blocker

@@ -24,7 +24,7 @@ ATRIUM-LO is a local-oscillator hard macro for IHP SG13G2 microwave radios. One 
 
 ## Results
 
-A clean-clone run of `.ci/run` was made at commit c0d9364, and its verdict was SIGNOFF FAIL, because two rows that it could not measure at the cold corners were not yet listed as open; they are listed now. Every figure in it comes from a schematic simulation. Its whole-macro wake-up runs with the sequencer gave, at tt, LO2 valid 11.2 ns (upper band) and 11.6 ns (lower band) after release, a smallest LO1 and LO2 swing of 648.4 and 668.4 mVpp with every output at its ratio and in I/Q order, 177.5 mW in the upper band, and at most 1.263 V across an lv device. At ss in the lower band LO2 was valid after 9.3 ns with 522.9 mVpp. At ff and ss_cold, and at ss in the upper band, the kit's npn13G2 model stopped the runs with a time step too small, so those rows are not measured there. READY rose 47.2 ns after release, one clock early, because PD was released while CLK was low. The design notes (sections 5 and 6) give these runs in full, and `signoff/pending` lists every row that is not met or not measured, with its figure and cause.
+Every figure here comes from a schematic simulation. The wake-up runs of the whole macro with the co-simulated sequencer finish at all four corners in both bands (wakeup bench, `signoff sim` at commit 31cbcbf). LO2 is valid 6.3 to 11.3 ns after release, against 60 ns; the smallest LO1 or LO2 swing is 647.6 mVpp at tt and 377.9 mVpp at ss in the upper band, against 400 mVpp; the macro draws 178.7 mW at tt in the upper band; no lv device sees more than 1.29 V. LO2 ends 0.07% (tt) to 0.22% (ff) above its target frequency, outside the 0.1% that the bench aims at at ss, ss_cold and ff. Those runs loaded a sequencer built before its clock gate was changed, so READY rose 47.2 ns after release there; the rebuilt sequencer raises it 52.1 ns after release in co-simulation. The design notes (sections 5 and 6) give the runs in full, and `signoff/pending` lists every row that is not met or not built, with its figure and cause.
 
 ## Tools
 
@@ -37,7 +37,7 @@ On a fresh machine, each command below does its own set-up.
 | Command | What it does |
 |---|---|
 | `bash .ci/run` | installs the packages, builds the sequencer, runs the tests and `signoff run` on every configuration, and prints the open items |
-| `make main` | searches the VCO's coarse code and tune voltage for 38.4 GHz at the typical corner, runs the whole-macro wake-up there in the upper band (about 40 CPU-minutes), prints its figures and writes `doc/figures/wakeup_lo2.png` |
+| `make main` | searches the VCO's coarse code and tune voltage for 38.4 GHz at the typical corner, runs the whole-macro wake-up there in the upper band (about 50 CPU-minutes on a loaded machine), prints its figures and writes `doc/figures/wakeup_lo2.png` |
 
 `make check` is the test command that `.ci/run` calls once the packages are in place. `signoff` runs one simulation a core, and the eight whole-macro wake-up runs dominate its time, so CI needs eight cores to finish within its two hours.
 
