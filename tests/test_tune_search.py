@@ -63,11 +63,19 @@ class WarmingRuns:
     def __init__(self):
         self.stops = []
 
+    def settled(self, code, vtune):
+        return 38.4e9
+
+    def warming(self, code, vtune):
+        return 0.0012
+
     def __call__(self, folder, name, text):
+        words = text.split("\n")[0].replace(",", "").split()
+        code, vtune = int(words[4]), float(words[6])
         stop = float(text.split(".tran ")[1].split()[1])
         self.stops.append(stop)
         t = np.arange(0.0, stop, 0.2e-12)
-        hertz = 38.4e9 * (1 + 0.0012 * np.exp(-(t - 11e-9) / 4e-9))
+        hertz = self.settled(code, vtune) * (1 + self.warming(code, vtune) * np.exp(-(t - 11e-9) / 4e-9))
         phase = 2 * np.pi * np.cumsum(hertz) * 0.2e-12
         plot = raw.Plot("tune", "tran", "real", {"time": t, "v(vcop)": np.sin(phase), "v(vcon)": -np.sin(phase)})
         return plot, ""
@@ -90,19 +98,12 @@ class WarmingVco(WarmingRuns):
     """FakeVco's curves, 38.4 GHz settled at 0.5 V on code 1, warming by an
     offset that grows by a third for each 0.1 V of VTUNE."""
 
-    def __call__(self, folder, name, text):
-        words = text.split("\n")[0].replace(",", "").split()
-        code, vtune = int(words[4]), float(words[6])
-        stop = float(text.split(".tran ")[1].split()[1])
-        self.stops.append(stop)
+    def settled(self, code, vtune):
         shift = vtune - 0.5
-        settled = (38.4 - 1.2 * (code - 1) - 4.0 * shift + 1.5 * shift ** 2) * 1e9
-        warming = 0.0012 * (1 + shift / 0.3)
-        t = np.arange(0.0, stop, 0.2e-12)
-        hertz = settled * (1 + warming * np.exp(-(t - 11e-9) / 4e-9))
-        phase = 2 * np.pi * np.cumsum(hertz) * 0.2e-12
-        plot = raw.Plot("tune", "tran", "real", {"time": t, "v(vcop)": np.sin(phase), "v(vcon)": -np.sin(phase)})
-        return plot, ""
+        return (38.4 - 1.2 * (code - 1) - 4.0 * shift + 1.5 * shift ** 2) * 1e9
+
+    def warming(self, code, vtune):
+        return 0.0012 * (1 + (vtune - 0.5) / 0.3)
 
 
 def test_a_long_run_confirms_the_setting(monkeypatch):
