@@ -32,9 +32,11 @@ TUNE_WINDOW = 2e-9
 
 # The VCO's devices are still warming at 11 ns: at tt the frequency falls
 # by another 0.12% before it settles near 25 ns. The first tune run of a
-# corner runs to 25 ns and reads both windows; their difference, which the
-# code and VTUNE barely move since it comes from the HBTs' own heating,
-# corrects every later short run to its settled frequency.
+# corner runs to 25 ns and reads both windows; their difference corrects
+# every later short run to its settled frequency. The difference moves with
+# VTUNE (at ss 70 MHz at 0.6 V, 5 MHz at 0.28 V), so a second long run at
+# the setting found renews it there, and a short search resumes from the
+# setting if the target is then missed.
 SETTLED_STOP = 25e-9
 CONFIRM_RUNS = 2
 CONFIRM_STEP = 0.02

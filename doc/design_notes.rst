@@ -489,19 +489,26 @@ renews the correction there, and a short search resumes from it if the
 target is missed. The bench prints the correction as
 tune_thermal_offset_mhz.
 
-The tune deck still does not warm like the whole macro. At ss (code 1,
-VTUNE 0.2535 V, schematic) the tune deck reads 38.466 GHz at 11 ns and
-settles 70 MHz lower, at 38.396 GHz, while the whole macro at the same
-setting, released at once with the pin precharged and read over 2 ns
-windows, rises from 38.452 GHz at 11 ns to 38.466 GHz from 21 ns on: 0.18%
-above the tune deck's settled figure. At tt the same difference is about
-0.02%. Its cause is not found. A confirmation run of the whole macro at
-the setting found was tried and dropped: started with the IREF pin
-precharged, it stopped with a time step too small in the BT beta helper
-within 1 ns at tt, ss_cold and ff (pin at 1.8 V) and at ff (pin at 1.0 V),
-and started from an empty pin it would cost some 14 CPU-minutes a corner
-and band, which the sign-off run's two hours do not hold at ff. The LO2
-frequency error that remains is listed in signoff/pending with its figures.
+The offset moves strongly with VTUNE. In the sign-off run at f81d3d1 it
+read 70 MHz at 0.6 V and 4.7 MHz at 0.2775 V at ss, 63 MHz at 0.6 V and
+7.4 MHz at 1.02 V (code 2) at ff, and 65 MHz at 0.6 V and 45 MHz at 0.52 V
+at tt. The runs of 6.3, made before the second long run was added, applied
+the 0.6 V offset at the setting found and so ended 0.16 to 0.22% high at
+ss, ss_cold and ff. The whole macro itself agrees with the tune deck at the
+same setting: at ss (code 1, VTUNE 0.2535 V, released at once with the pin
+precharged) it rises from 38.452 GHz at 11 ns to 38.466 GHz from 21 ns on,
+where the tune deck reads 38.466 GHz at 11 ns, less an offset of about
+5 MHz there. A confirmation run of the whole macro was tried and dropped:
+started with the IREF pin precharged, it stopped with a time step too small
+in the BT beta helper within 1 ns at tt, ss_cold and ff (pin at 1.8 V) and
+at ff (pin at 1.0 V).
+
+The second long run costs searches: at tt and ss it added a long run and
+three or four short ones, and at ff the renewed offset moved the setting
+out of code 2's window, so the search went on through code 3, to 21 short
+runs and two long ones. A short run that repeats a setting already read is
+not reused yet, and both bands of a corner run the same search; either
+would shorten the ff path, which sets the sign-off run's length.
 
 5.11 Wake-up runs stopped at ff, ss_cold and ss
 -----------------------------------------------
@@ -776,9 +783,9 @@ ngspice's co-simulation with the same CLK and PD sources, raises READY
 52.1 ns after release.
 
 LO2 ends 0.16 to 0.22% above its target at ss, ss_cold and ff, against the
-0.1% aimed at, because the tune deck warms differently from the whole macro
-(5.10); at tt it ends 0.07% above. The second long tune run of 5.10 moves
-the tt figure toward zero and leaves the slow corners' difference. LO2 at
+0.1% aimed at, and 0.07% above at tt, because the tune search applied the
+thermal offset read at 0.6 V at the VTUNE it found (5.10). The second long
+tune run of 5.10, at the setting found, removes this. LO2 at
 ss in the upper band is 377.9 mVpp, under the 400 mVpp of function_corners
 (5.9). In the lower band the largest Vce is 3.0 to 3.3 V across the off
 DIV3's tails, whose bases the clamps hold at VSS while their collectors
@@ -794,3 +801,93 @@ and 5.3 with Sparse in place of KLU (5.11), which costs 10% more. At ff
 the tune search and the whole run took about 90 minutes of wall time, the
 longest path of the sign-off run, so the wakeup bench's limit is 118
 minutes.
+
+6.4 Sign-off run at f81d3d1
+---------------------------
+
+A clean-clone run of `.ci/run` at commit f81d3d1 (HOME empty, the shared
+folder copied beside the clone, eight cores) gave the wake-up figures below,
+all from the schematic. It rebuilt the sequencer before the runs, and READY
+rose 52.2 ns after release at every corner and in both bands. Every run
+finished its 110 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and band
+     - LO2 valid (ns)
+     - smallest swing (mVpp)
+     - lv stress (V)
+     - power (mW)
+     - LO2 against target (%)
+     - tune, whole run (CPU s)
+   * - tt, upper
+     - 10.8
+     - 647.6
+     - 1.263
+     - 178.7
+     - +0.017
+     - 997, 3136
+   * - tt, lower
+     - 11.4
+     - 667.7
+     - 1.263
+     - 154.2
+     - +0.019
+     - 1006, 3193
+   * - ss, upper
+     - 8.7
+     - 381.3
+     - 1.274
+     - 140.5
+     - -0.012
+     - 1005, 2819
+   * - ss, lower
+     - 9.2
+     - 523.2
+     - 1.274
+     - 121.3
+     - +0.000
+     - 1018, 2862
+   * - ss_cold, upper
+     - 7.6
+     - 663.4
+     - 1.291
+     - 176.7
+     - +0.011
+     - 1114, 3650
+   * - ss_cold, lower
+     - 8.3
+     - 715.5
+     - 1.291
+     - 154.4
+     - +0.011
+     - 1091, 3680
+   * - ff, upper
+     - 8.8
+     - 769.5
+     - 1.260
+     - 237.7
+     - +0.039
+     - 2765, 3886
+   * - ff, lower
+     - 9.0
+     - 645.9
+     - 1.260
+     - 206.1
+     - +0.043
+     - 2740, 3891
+
+With the second long tune run LO2 ends within 0.1% of its target
+everywhere. The tune searches took nine or ten runs at tt, ss and ss_cold
+and 25 at ff (codes 1, 2 and 3, 2740 to 2765 CPU-seconds).
+
+The run took 112 minutes of wall time and 47386 CPU-seconds, and ended
+SIGNOFF OPEN: 14 of the 18 rows passed (function_typical, wake_time,
+active_power and lv_stress among them), and the four that failed are listed
+in signoff/pending (pd_current, quad_error at 9.83 degrees in the upper
+band, function_corners at 381.3 mVpp at ss in the upper band, and
+model_image). The planted fault was caught and the 48 tests passed. The ff
+runs, whose tune search and whole run took about 110 minutes, set the
+length of the whole run, near its two hours; the search's waste that 5.10
+names is the first place to take that time back.
