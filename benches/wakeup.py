@@ -175,7 +175,8 @@ class Tuner:
 def tune(tuner):
     """Search with short runs, then confirm the setting with a long run, whose
     renewed offset restarts a short search nearby if it misses the target:
-    the offset moves by up to a third with VTUNE."""
+    the offset moves strongly with VTUNE (at ss from 70 MHz at 0.6 V to
+    5 MHz at 0.28 V)."""
     code, vtune, hertz, _ = search(tuner)
     for _ in range(CONFIRM_RUNS):
         hertz = tuner.settled(code, vtune)

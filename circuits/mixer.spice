@@ -55,7 +55,7 @@ xfeedb  ref    baseb  VSS     rppd w=0.5u l=4.7u
 * compensates the divider against the 0.26 pF of both bases (Ctop*Rtop =
 * Cbot*Rbot), so ref steps to its level as the switch closes, and the
 * 1.8 kohm divider leaves 1.4 ns for the residue.
-xrefon  reftop ENB   VCC   VCC  sg13_hv_pmos w=12u l=0.45u ng=3 as=1.8p ad=1.8p ps=15.6u pd=15.6u  $ 0.1 V at 0.27 mA
+xrefon  reftop ENB   VCC   VCC  sg13_hv_pmos w=12u l=0.45u ng=3 as=1.8p ad=1.8p ps=15.6u pd=15.6u  $ 0.12 V at ff, 3.6 V, 85 C
 xreftop reftop ref    VSS     rppd w=0.5u l=7.9u
 xrefbot ref    VSS    VSS     rppd w=0.5u l=15.7u
 xcff    reftop ref    cap_cmim w=18.3u l=18.3u             $ 0.5 pF
