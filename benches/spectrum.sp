@@ -3,7 +3,7 @@ spectrum  divider-mixer chain from a 38.4 GHz source, LO2 image and quadrature
 * spectrum.sp  LO2 image and quadrature of the divider-mixer chain
 * ============================================================================
 * The chain runs from a sine source in place of the VCO buffer, with the
-* real bias block. EN rises at 0.1 ns, because an operating point with the
+* real bias block and level shifters. EN rises at 0.1 ns, because an operating point with the
 * latches powered and the clock balanced is singular and often fails to
 * converge. The FFT covers the last 10 periods of 4.8 GHz.
 
@@ -16,19 +16,16 @@ spectrum  divider-mixer chain from a 38.4 GHz source, LO2 image and quadrature
 * Supplies, reference and controls
 * ----------------------------------------------------------------------------
 vcc_source  vcc    0     {vdd}
+vddl_source vddl   0     {vddl}
 xiref       iref  iref_source
-ven         en_s   0     pwl(0 0 0.1n 0 0.15n {vdd})
-venb        enb_s  0     pwl(0 {vdd} 0.1n {vdd} 0.15n 0)
-vd3         d3_s   0     {vdd*band}
-vd3b        d3b_s  0     {vdd*(1-band)}
-ren         en_s   en    1k
-renb        enb_s  enb   1k
-rd3         d3_s   d3en  1k
-rd3b        d3b_s  d3enb 1k
-rmdb        d3_s   mdb   1k
-rmdbb       d3b_s  mdbb  1k
-rlup        d3_s   lup   1k
-rlupb       d3b_s  lupb  1k
+
+* logic at 1.2 V through the macro's own level shifters
+ven         en_l   0     pwl(0 0 0.1n 0 0.15n {vddl})
+vd3         d3_l   0     {vddl*band}
+xls_en      en_l   en    enb   vddl  vcc   0   level_shifter
+xls_d3      d3_l   d3en  d3enb vddl  vcc   0   level_shifter
+xls_mdb     d3_l   mdb   mdbb  vddl  vcc   0   level_shifter
+xls_lup     d3_l   lup   lupb  vddl  vcc   0   level_shifter
 xbias       iref   bt    bt    bs    bs    en    enb   vcc   0   bias
 
 * ----------------------------------------------------------------------------

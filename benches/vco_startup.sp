@@ -3,8 +3,9 @@ VCO start-up margin, core conductance against tank loss
 * vco_startup.sp  VCO core negative conductance against tank loss
 * ============================================================================
 * The core and the tank are separate instances, each driven by a
-* differential AC current at its TP and TN pins. The tank carries the buffer
-* and the div1 input that it sees in the macro.
+* differential AC current at its TP and TN pins. The bias block feeds both,
+* and the tank carries the buffer and DIV1 with the loads it has in the
+* macro.
 
 * ----------------------------------------------------------------------------
 * Supplies and controls
@@ -23,21 +24,11 @@ vtu      vtsrc    0        0.12
 rtu      vtsrc    vtune    1k
 
 * ----------------------------------------------------------------------------
-* Bias lines
+* Bias
 * ----------------------------------------------------------------------------
-* BT, 0.5 mA into a diode-connected tail unit
-ibt      0        bt       0.5m
-xqbt     bt       bt       btd      0     npn13G2 Nx=1
-xrbt     btd      0        0        rppd w=1u l=1u
-
-* BS is a fixed voltage over rsil, copied into the diode, so that it follows
-* 1/R of rsil over process and temperature as the bias block's line does.
-vbsr     bsref    0        0.5
-xrbsr    bsref    bssense  0        rsil w=1u l=140u            $ 1 kohm at tt
-vbss     bssense  0        0
-fbs      0        bs       vbss     1
-xqbs     bs       bs       bsd      0     npn13G2 Nx=1
-xrbs     bsd      0        0        rppd w=1u l=1u
+.include iref_source.inc
+xiref    iref     iref_source
+xbias    iref     bt       bt       bs    bs       en       enb      vcc  0  bias
 
 * ----------------------------------------------------------------------------
 * Core alone
@@ -56,30 +47,22 @@ iact     ttn      ttp      dc 0 ac 1
 rdcp     ttp      0        1g
 rdcn     ttn      0        1g
 
-* div1 clock input estimate: followers on three BS units behind 1.5 um of
-* rppd, each driving two Nx=2 clock pairs with 3.5 mA tails, and 60 um wires
+* DIV1 with its wires and the inputs it drives in the macro
 cwp      vcop     0        9f
 cwn      vcon     0        9f
-xqdfp    vcc      vcop     dfp      0     npn13G2 Nx=1
-xqdfn    vcc      vcon     dfn      0     npn13G2 Nx=1
-xrdfp    dfp      dfpc     0        rppd w=1u l=1.5u
-xrdfn    dfn      dfnc     0        rppd w=1u l=1.5u
-xqdtp    dfpc     bs       dtpe     0     npn13G2 Nx=1 m=3
-xrdtp    dtpe     0        0        rppd w=1u l=1u m=3
-xqdtn    dfnc     bs       dtne     0     npn13G2 Nx=1 m=3
-xrdtn    dtne     0        0        rppd w=1u l=1u m=3
-xqdm1    dm1      dfp      dmt      0     npn13G2 Nx=2
-xqdm2    dm2      dfn      dmt      0     npn13G2 Nx=2
-xqds1    ds1      dfn      dst      0     npn13G2 Nx=2
-xqds2    ds2      dfp      dst      0     npn13G2 Nx=2
-xrdm1    vcc      dm1      0        rsil w=2u l=33.6u
-xrdm2    vcc      dm2      0        rsil w=2u l=33.6u
-xrds1    vcc      ds1      0        rsil w=2u l=33.6u
-xrds2    vcc      ds2      0        rsil w=2u l=33.6u
-xqdmt    dmt      bs       dmte     0     npn13G2 Nx=1 m=7
-xrdmt    dmte     0        0        rppd w=1u l=1u m=7
-xqdst    dst      bs       dste     0     npn13G2 Nx=1 m=7
-xrdst    dste     0        0        rppd w=1u l=1u m=7
+xdiv1    vcc      0        bs       vcop  vcon     d1ip     d1in     d1qp  d1qn  div1
+cwip     d1ip     0        15f
+cwin     d1in     0        15f
+cwqp     d1qp     0        15f
+cwqn     d1qn     0        15f
+xdiv2i   vcc      0        bs       d1ip  d1in     div2_dummy
+xdiv2q   vcc      0        bs       d1qp  d1qn     div2_dummy
+xlo1i    vcc      0        bs       d1ip  d1in     lo1ip    lo1in    lo1_buffer
+xlo1q    vcc      0        bs       d1qp  d1qn     lo1qp    lo1qn    lo1_buffer
+cl1      lo1ip    0        65f
+cl2      lo1in    0        65f
+cl3      lo1qp    0        65f
+cl4      lo1qn    0        65f
 
 .options method=gear reltol=1e-4
 

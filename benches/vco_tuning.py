@@ -17,7 +17,7 @@ TARGET_HZ = 38.4e9
 VTUNE_FULL = 1.2
 VTUNE_LOW = 0.12
 VTUNE_HIGH = 1.08
-SEARCH_STEPS = 6
+SEARCH_STEPS = 4
 TSTOP = 4.0e-9
 TMAX = 0.5e-12
 WINDOW = 1.5e-9
@@ -28,6 +28,8 @@ WINDOW = 1.5e-9
 NOISE_RMS = 2e-6
 NOISE_STEP = 10e-12
 NOISE_STOP = 2e-9
+
+IREF_SOURCE = os.path.join(os.path.dirname(os.path.abspath(__file__)), 'iref_source.inc')
 
 
 class SimulationError(RuntimeError):
@@ -88,6 +90,7 @@ def deck(code, vtune, header, netlist, params, seed):
     return f"""VCO tuning, code {code}, VTUNE {vtune:.4f} V
 .include {header}
 .include {netlist}
+.include {IREF_SOURCE}
 {params}
 
 * supplies and controls
@@ -104,46 +107,31 @@ rc1    c1src  coarse1 1k
 vtu    vtsrc  0      {vtune:.5f}
 rtu    vtsrc  vtune  1k
 
-* bias line fixtures
-ibt    0      bt     0.5m
-xqbt   bt     bt     btd    0      npn13G2 Nx=1
-xrbt   btd    0      0      rppd   w=1u l=1u
-vbsr   bsref  0      0.5
-xrbsr  bsref  bssns  0      rsil   w=1u l=140u
-vbss   bssns  0      0
-fbs    0      bs     vbss   1
-xqbs   bs     bs     bsd    0      npn13G2 Nx=1
-xrbs   bsd    0      0      rppd   w=1u l=1u
+* reference and bias block
+xiref  iref   iref_source
+xbias  iref   bt     bt     bs     bs     en     enb    vcc    0      bias
 
 * oscillator and buffer
 xcore  vcc    0      bt     enb    tp     tn     vco_core
 xtank  0      vddl   en     vtune  coarse0 coarse1 tp tn  vco_tank
 xbuf   vcc    0      bs     tp     tn     vcop   vcon   vco_buffer
 
-* div1 clock input estimate: followers on three BS units behind 1.5 um of
-* rppd, each driving two Nx=2 clock pairs with 3.5 mA tails, and 60 um wires
+* DIV1 with its wires and the inputs it drives in the macro
 cwp    vcop   0      9f
 cwn    vcon   0      9f
-xqdfp  vcc    vcop   dfp    0      npn13G2 Nx=1
-xqdfn  vcc    vcon   dfn    0      npn13G2 Nx=1
-xrdfp  dfp    dfpc   0      rppd   w=1u l=1.5u
-xrdfn  dfn    dfnc   0      rppd   w=1u l=1.5u
-xqdtp  dfpc   bs     dtpe   0      npn13G2 Nx=1 m=3
-xrdtp  dtpe   0      0      rppd   w=1u l=1u m=3
-xqdtn  dfnc   bs     dtne   0      npn13G2 Nx=1 m=3
-xrdtn  dtne   0      0      rppd   w=1u l=1u m=3
-xqdm1  dm1    dfp    dmt    0      npn13G2 Nx=2
-xqdm2  dm2    dfn    dmt    0      npn13G2 Nx=2
-xqds1  ds1    dfn    dst    0      npn13G2 Nx=2
-xqds2  ds2    dfp    dst    0      npn13G2 Nx=2
-xrdm1  vcc    dm1    0      rsil   w=2u l=33.6u
-xrdm2  vcc    dm2    0      rsil   w=2u l=33.6u
-xrds1  vcc    ds1    0      rsil   w=2u l=33.6u
-xrds2  vcc    ds2    0      rsil   w=2u l=33.6u
-xqdmt  dmt    bs     dmte   0      npn13G2 Nx=1 m=7
-xrdmt  dmte   0      0      rppd   w=1u l=1u m=7
-xqdst  dst    bs     dste   0      npn13G2 Nx=1 m=7
-xrdst  dste   0      0      rppd   w=1u l=1u m=7
+xdiv1  vcc    0      bs     vcop   vcon   d1ip   d1in   d1qp   d1qn   div1
+cwip   d1ip   0      15f
+cwin   d1in   0      15f
+cwqp   d1qp   0      15f
+cwqn   d1qn   0      15f
+xdiv2i vcc    0      bs     d1ip   d1in   div2_dummy
+xdiv2q vcc    0      bs     d1qp   d1qn   div2_dummy
+xlo1i  vcc    0      bs     d1ip   d1in   lo1ip  lo1in  lo1_buffer
+xlo1q  vcc    0      bs     d1qp   d1qn   lo1qp  lo1qn  lo1_buffer
+cl1    lo1ip  0      65f
+cl2    lo1in  0      65f
+cl3    lo1qp  0      65f
+cl4    lo1qn  0      65f
 
 * start-up noise
 {noise_source(seed)}
@@ -238,15 +226,23 @@ def search(bench, code, ends):
         above = TARGET_HZ > max(ends.values())
         return (VTUNE_FULL if rising == above else 0.0), False
 
+    # Illinois steps: false position on the bracket, halving the weight of
+    # an end kept twice in a row
+    (va, fa), (vb, fb) = bracket
+    wa = wb = 1.0
+    kept = None
     for _ in range(SEARCH_STEPS):
-        (va, fa), (vb, fb) = bracket
-        middle = 0.5 * (va + vb)
+        ga, gb = wa * (fa - TARGET_HZ), wb * (fb - TARGET_HZ)
+        middle = va - ga * (vb - va) / (gb - ga)
         fm = bench.run(code, middle)['frequency']
         if (fa - TARGET_HZ) * (fm - TARGET_HZ) <= 0:
-            bracket = [(va, fa), (middle, fm)]
+            vb, fb, wb = middle, fm, 1.0
+            wa = wa / 2 if kept == 'a' else 1.0
+            kept = 'a'
         else:
-            bracket = [(middle, fm), (vb, fb)]
-    (va, fa), (vb, fb) = bracket
+            va, fa, wa = middle, fm, 1.0
+            wb = wb / 2 if kept == 'b' else 1.0
+            kept = 'b'
     return va + (TARGET_HZ - fa) * (vb - va) / (fb - fa), True
 
 

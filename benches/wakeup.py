@@ -7,6 +7,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from atrium_lo import figures, measure, noise, probes, raw  # noqa: E402
 from atrium_lo.bench import (CPU_SECONDS, ROOT, STDCELLS, SimulationError, difference,  # noqa: E402
@@ -23,6 +25,7 @@ TOLERANCE = 2e-4
 SEARCH_RUNS = 8
 CODES = (0, 1, 2, 3)
 START_CODE = 1
+NEAR_VTUNE = 0.1
 
 # Tune runs power up in the running state, kicked while the bias rises, so
 # only the VCO's start-up and thermal settling come before the frequency,
@@ -35,11 +38,11 @@ TUNE_WINDOW = 2e-9
 # corner runs to 25 ns and reads both windows; their difference corrects
 # every later short run to its settled frequency. The difference moves with
 # VTUNE (at ss 70 MHz at 0.6 V, 5 MHz at 0.28 V), so a second long run at
-# the setting found renews it there, and a short search resumes from the
-# setting if the target is then missed.
+# the setting found renews it there; each reading takes the offset of the
+# long run nearest to it, and the search resumes from the readings if the
+# target is then missed.
 SETTLED_STOP = 25e-9
 CONFIRM_RUNS = 2
-CONFIRM_STEP = 0.02
 TUNE_KICK_START = 2e-9
 TUNE_KICK_LENGTH = 3e-9
 
@@ -131,23 +134,54 @@ write tune.raw
 
 
 class Tuner:
-    """Settled VCO frequency at a code and VTUNE: the first run is long and
-    gives the thermal offset that corrects the short runs after it."""
+    """Settled VCO frequency at a code and VTUNE. Long runs read both the
+    11 ns and the settled window, and their difference (the thermal offset)
+    corrects the short runs; each setting is run once, and its 11 ns reading
+    is kept, so that a renewed offset corrects the readings already made."""
 
     def __init__(self, folder, header, netlist, params, seed):
         self.folder, self.header, self.netlist = folder, header, netlist
         self.params, self.seed = params, seed
         self.count = 0
-        self.offset = None
+        self.readings = {}
+        self.longs = []
+
+    @property
+    def offset(self):
+        """Thermal offset of the latest long run."""
+        return self.longs[-1][2] if self.longs else None
+
+    def offset_at(self, code, vtune):
+        """Offset at a setting, drawn linearly in VTUNE between the long runs
+        of that code, or of every code where it has none, and held past the
+        end ones: it moves strongly with VTUNE, and a step in it would bend
+        the corrected curve."""
+        runs = [run for run in self.longs if run[0] == code] or self.longs
+        if len({run[1] for run in runs}) < 2:
+            return min(runs, key=lambda run: abs(run[1] - vtune))[2]
+        tunes, offsets = zip(*sorted((run[1], run[2]) for run in runs))
+        return float(np.interp(vtune, tunes, offsets))
 
     def frequency(self, code, vtune):
-        """Settled frequency: the first run is long, later ones short and
-        corrected by the offset."""
-        return self._run(code, vtune, long=self.offset is None)
+        """Settled frequency: the first run is long, later ones short."""
+        key = (code, round(vtune, 4))
+        if key not in self.readings:
+            self._run(code, vtune, long=not self.longs)
+        return self.corrected(code, vtune)
 
     def settled(self, code, vtune):
         """A long run at the found setting, which renews the offset there."""
-        return self._run(code, vtune, long=True)
+        self._run(code, vtune, long=True)
+        return self.corrected(code, vtune)
+
+    def corrected(self, code, vtune):
+        short = self.readings[(code, round(vtune, 4))]
+        return short - self.offset_at(code, vtune) if short > 0 else 0.0
+
+    def points(self, code):
+        """Readings made at a code, in the order run, each corrected."""
+        return [(vtune, self.corrected(code, vtune))
+                for (each, vtune) in self.readings if each == code]
 
     def _run(self, code, vtune, long):
         self.count += 1
@@ -164,25 +198,26 @@ class Tuner:
         if long:
             if late <= 0:
                 raise SimulationError(f"code {code}: the VCO does not run in a long tune run")
-            self.offset = short - late
-        hertz = short - self.offset if short > 0 else 0.0
+            self.longs.append((code, vtune, short - late))
+        key = (code, round(vtune, 4))
+        self.readings.pop(key, None)
+        self.readings[key] = short
         print(f"tune run {self.count}: code {code}, VTUNE {vtune:.4f} V, {short / 1e9:.4f} GHz at "
-              f"{TUNE_STOP * 1e9:.0f} ns, {hertz / 1e9:.4f} GHz settled"
+              f"{TUNE_STOP * 1e9:.0f} ns, {self.corrected(code, vtune) / 1e9:.4f} GHz settled"
               f"{' (long run)' if long else ''}", file=sys.stderr)
-        return hertz
 
 
 def tune(tuner):
-    """Search with short runs, then confirm the setting with a long run, whose
-    renewed offset restarts a short search nearby if it misses the target:
-    the offset moves strongly with VTUNE (at ss from 70 MHz at 0.6 V to
-    5 MHz at 0.28 V)."""
+    """Search with short runs, then confirm the setting with a long run. Its
+    renewed offset corrects the readings already made at that code, and the
+    search goes on from them if the target is then missed: the offset moves
+    strongly with VTUNE (at ss from 70 MHz at 0.6 V to 5 MHz at 0.28 V)."""
     code, vtune, hertz, _ = search(tuner)
     for _ in range(CONFIRM_RUNS):
         hertz = tuner.settled(code, vtune)
         if abs(hertz / TARGET_HZ - 1) < TOLERANCE:
             break
-        code, vtune, hertz, _ = search(tuner, code, vtune, vtune + CONFIRM_STEP)
+        code, vtune, hertz, _ = search(tuner, code)
     return code, vtune, hertz, tuner.count
 
 
@@ -207,26 +242,62 @@ def next_vtune(points):
     return guess if low - span <= guess <= high + span else secant
 
 
-def search(tuner, code=START_CODE, first=VTUNE_START, second=VTUNE_SECOND):
-    """Coarse code and VTUNE at which the VCO runs at the target, by secant
-    steps on VTUNE. When the solution lies outside the middle 80% of VTUNE,
-    the neighbouring code toward it takes over: more coarse capacitance
-    lowers the frequency."""
+def linear(xs, ys, x):
+    """Piecewise-linear interpolation, extended past the ends along the end
+    segments."""
+    order = np.argsort(xs)
+    xs, ys = np.asarray(xs, float)[order], np.asarray(ys, float)[order]
+    if x <= xs[0]:
+        return ys[0] + (x - xs[0]) * (ys[1] - ys[0]) / (xs[1] - xs[0])
+    if x >= xs[-1]:
+        return ys[-1] + (x - xs[-1]) * (ys[-1] - ys[-2]) / (xs[-1] - xs[-2])
+    return float(np.interp(x, xs, ys))
+
+
+def shape_step(shape, vtune, hertz):
+    """VTUNE at which a neighbouring code's curve, moved to pass through
+    this reading, reaches the target. The codes' curves differ by a shift
+    that changes little along VTUNE, so the neighbour's shape carries the
+    bend of the varactor that a secant step misses."""
+    tunes, freqs = zip(*shape)
+    shift = hertz - linear(tunes, freqs, vtune)
+    return linear(freqs, tunes, TARGET_HZ - shift)
+
+
+def neighbour_shape(tuner, code):
+    """Readings of the code read most, if another code has at least three."""
+    best = max((tuner.points(other) for other in CODES if other != code), key=len)
+    return best if len(best) >= 3 else None
+
+
+def search(tuner, code=START_CODE):
+    """Coarse code and VTUNE at which the VCO runs at the target. A code with
+    three readings of its own takes secant and inverse quadratic steps; one
+    with fewer takes its neighbour's curve moved through its latest reading,
+    until its last two readings lie close. When the solution lies outside
+    the middle 80% of VTUNE, the neighbouring code toward it takes over:
+    more coarse capacitance lowers the frequency."""
     visited = set()
     while code in CODES and code not in visited:
         visited.add(code)
-        points = [(first, tuner.frequency(code, first))]
-        points.append((second, tuner.frequency(code, second)))
-        first, second = VTUNE_START, VTUNE_SECOND
+        points = tuner.points(code)
+        shape = neighbour_shape(tuner, code) if len(points) < 3 else None
+        if shape and not points:
+            points = [(shape[-1][0], tuner.frequency(code, shape[-1][0]))]
+        elif not shape and len(points) < 2:
+            for vtune in (VTUNE_START, VTUNE_SECOND):
+                tuner.frequency(code, vtune)
+            points = tuner.points(code)
         wanted = None
         for _ in range(SEARCH_RUNS):
-            (_, f0), (v1, f1) = points[-2], points[-1]
-            if min(f0, f1) <= 0 or f0 == f1:
+            v1, f1 = points[-1]
+            if f1 <= 0 or (len(points) > 1 and (points[-2][1] <= 0 or points[-2][1] == f1)):
                 raise SimulationError(f"code {code}: the VCO does not run or does not tune")
             if abs(f1 / TARGET_HZ - 1) < TOLERANCE:
                 wanted = v1
                 break
-            wanted = next_vtune(points)
+            near = len(points) > 1 and abs(points[-2][0] - v1) < NEAR_VTUNE
+            wanted = shape_step(shape, v1, f1) if shape and not near else next_vtune(points)
             if not VTUNE_LOW / 2 <= wanted <= VTUNE_FULL - VTUNE_LOW / 2:
                 break
             points.append((wanted, tuner.frequency(code, wanted)))
@@ -235,7 +306,8 @@ def search(tuner, code=START_CODE, first=VTUNE_START, second=VTUNE_SECOND):
             return code, vtune, hertz, tuner.count
         if VTUNE_LOW <= wanted <= VTUNE_HIGH:
             raise SimulationError(f"code {code}: the search did not converge in {SEARCH_RUNS} steps")
-        falling = (points[-1][1] - points[0][1]) * (points[-1][0] - points[0][0]) < 0
+        curve = shape if shape and len(shape) > len(points) else points
+        falling = (curve[-1][1] - curve[0][1]) * (curve[-1][0] - curve[0][0]) < 0
         below = wanted < VTUNE_LOW
         code += -1 if below == falling else 1
     raise SimulationError("no coarse code reaches 38.4 GHz inside the middle 80% of VTUNE")

@@ -503,12 +503,19 @@ started with the IREF pin precharged, it stopped with a time step too small
 in the BT beta helper within 1 ns at tt, ss_cold and ff (pin at 1.8 V) and
 at ff (pin at 1.0 V).
 
-The second long run costs searches: at tt and ss it added a long run and
+The second long run cost searches: at tt and ss it added a long run and
 three or four short ones, and at ff the renewed offset moved the setting
 out of code 2's window, so the search went on through code 3, to 21 short
-runs and two long ones. A short run that repeats a setting already read is
-not reused yet, and both bands of a corner run the same search; either
-would shorten the ff path, which sets the sign-off run's length.
+runs and two long ones, of which two repeated a setting already read. The
+search now keeps every 11 ns reading and runs each setting once. A reading
+takes the offset drawn linearly in VTUNE between the long runs of its code
+(a step in the offset bent the corrected curve enough to make the search
+oscillate in the tests), and after a confirmation misses, the search goes
+on from the readings already made, each corrected again. A code entered
+from a neighbour is read first at the neighbour's last VTUNE, and the
+neighbour's curve, moved through that reading, gives the next setting, so
+no fresh pair of starting runs is spent on it; the coarse codes lie only
+0.2 GHz apart at ff, where their curves run nearly parallel.
 
 5.11 Wake-up runs stopped at ff, ss_cold and ss
 -----------------------------------------------

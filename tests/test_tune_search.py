@@ -15,16 +15,27 @@ raw = wakeup.raw
 
 class FakeVco:
     """Falling, bent tuning curves, each code 1.2 GHz below the one before;
-    with no offset, code 1 reaches the target at 0.5 V."""
+    with no offset, code 1 reaches the target at 0.5 V. It keeps its
+    readings as the Tuner does and counts each setting once."""
 
     def __init__(self, offset_ghz):
         self.offset = offset_ghz
+        self.readings = {}
         self.count = 0
 
-    def frequency(self, code, vtune):
-        self.count += 1
+    def curve(self, code, vtune):
         shift = vtune - 0.5
         return (38.4 + self.offset - 1.2 * (code - 1) - 4.0 * shift + 1.5 * shift ** 2) * 1e9
+
+    def frequency(self, code, vtune):
+        key = (code, round(vtune, 4))
+        if key not in self.readings:
+            self.count += 1
+            self.readings[key] = self.curve(code, vtune)
+        return self.readings[key]
+
+    def points(self, code):
+        return [(vtune, hertz) for (each, vtune), hertz in self.readings.items() if each == code]
 
 
 def test_finds_vtune_on_the_first_code():
@@ -48,12 +59,24 @@ def test_out_of_reach_fails():
         wakeup.search(FakeVco(-6.0))
 
 
-def test_a_search_from_a_known_setting_is_short():
+def test_a_search_from_readings_already_made_is_short():
     vco = FakeVco(0.05)
-    code, vtune, hertz, runs = wakeup.search(vco, 1, 0.5, 0.47)
+    vco.frequency(1, 0.5)
+    vco.frequency(1, 0.47)
+    code, vtune, hertz, runs = wakeup.search(vco, 1)
     assert code == 1
     assert abs(hertz / 38.4e9 - 1) < wakeup.TOLERANCE
     assert runs <= 4
+
+
+def test_a_new_code_starts_from_its_neighbours_curve():
+    """The first reading on a new code shifts the last code's curve to it,
+    so the new code needs no fresh pair of starting runs."""
+    fresh = FakeVco(2.5)
+    code, _, _, runs = wakeup.search(fresh)
+    assert code == 2
+    assert (2, wakeup.VTUNE_START) not in fresh.readings
+    assert runs <= 10
 
 
 class WarmingRuns:
@@ -62,6 +85,7 @@ class WarmingRuns:
 
     def __init__(self):
         self.stops = []
+        self.settings = []
 
     def settled(self, code, vtune):
         return 38.4e9
@@ -74,6 +98,7 @@ class WarmingRuns:
         code, vtune = int(words[4]), float(words[6])
         stop = float(text.split(".tran ")[1].split()[1])
         self.stops.append(stop)
+        self.settings.append((code, round(vtune, 4)))
         t = np.arange(0.0, stop, 0.2e-12)
         hertz = self.settled(code, vtune) * (1 + self.warming(code, vtune) * np.exp(-(t - 11e-9) / 4e-9))
         phase = 2 * np.pi * np.cumsum(hertz) * 0.2e-12
@@ -86,7 +111,7 @@ def test_the_first_run_is_long_and_corrects_the_short_ones(monkeypatch):
     monkeypatch.setattr(wakeup, "run", runs)
     tuner = wakeup.Tuner(Path("."), Path("header"), Path("netlist"), "", 1)
     settled = tuner.frequency(1, 0.6)
-    corrected = tuner.frequency(1, 0.6)
+    corrected = tuner.frequency(1, 0.61)
     assert runs.stops == pytest.approx([wakeup.SETTLED_STOP, wakeup.TUNE_STOP])
     assert tuner.offset > 0
     assert settled == pytest.approx(38.4e9, rel=1e-4)
@@ -117,3 +142,28 @@ def test_a_long_run_confirms_the_setting(monkeypatch):
     assert runs.stops[0] == pytest.approx(wakeup.SETTLED_STOP)
     assert runs.stops[-1] == pytest.approx(wakeup.SETTLED_STOP)
     assert count == len(runs.stops) <= 10
+
+
+class FlatteningVco(WarmingRuns):
+    """A fast corner: the curves flatten toward high VTUNE, the codes lie
+    only 0.2 GHz apart, code 1 cannot reach the target inside the middle
+    80% of VTUNE, and the warming offset falls eightfold from 0.6 to 1.0 V."""
+
+    def settled(self, code, vtune):
+        return (38.35 - 0.2 * (code - 1) + 1.2 * np.exp(-(vtune - 0.35) / 0.25)) * 1e9
+
+    def warming(self, code, vtune):
+        return 0.0016 * np.exp(-(vtune - 0.6) / 0.2)
+
+
+def test_each_setting_is_run_once_and_a_fast_corner_converges(monkeypatch):
+    runs = FlatteningVco()
+    monkeypatch.setattr(wakeup, "run", runs)
+    tuner = wakeup.Tuner(Path("."), Path("header"), Path("netlist"), "", 1)
+    code, vtune, hertz, count = wakeup.tune(tuner)
+    assert abs(runs.settled(code, vtune) / 38.4e9 - 1) < wakeup.TOLERANCE
+    assert wakeup.VTUNE_LOW <= vtune <= wakeup.VTUNE_HIGH
+    for number, (setting, stop) in enumerate(zip(runs.settings, runs.stops)):
+        if stop == pytest.approx(wakeup.TUNE_STOP):
+            assert setting not in runs.settings[:number]
+    assert count <= 16
