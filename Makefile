@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl tables noise test signoff check main clean
+.PHONY: all rtl layout figures tables noise test signoff check main clean
 
 all: rtl
 
@@ -18,6 +18,18 @@ rtl: build/rtl/sequencer_cosim.vvp
 build/rtl/sequencer_cosim.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
+
+# ----------------------------------------------------------------------------
+# DIV1 layout and its picture
+# ----------------------------------------------------------------------------
+layout: build/layout/div1.gds
+
+build/layout/div1.gds: layout/div1.py
+	mkdir -p build/layout
+	$(PYTHON) layout/div1.py $@
+
+figures: build/layout/div1.gds
+	$(PYTHON) layout/plot_div1.py $< doc/figures/div1_layout.png
 
 # ----------------------------------------------------------------------------
 # Sizing tables
@@ -34,7 +46,7 @@ noise:
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: test signoff

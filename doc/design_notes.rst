@@ -554,6 +554,50 @@ failure, schematic):
   reads an image of -24.0 dBc and 678 mVpp at the LO2 pins in the upper
   band afterwards (-23.9 dBc before).
 
+5.12 VCO and chain benches with their real neighbours
+-----------------------------------------------------
+
+vco_tuning and vco_startup first fed the VCO tail from an ideal 0.5 mA
+source and BS from a current-controlled source, and loaded the VCO buffer
+with an estimate of DIV1's clock input; the spectrum bench drove EN,
+DIV3_EN, MIX_DB and LOAD_UP from sources at VCC. Both VCO benches now hold
+the bias block, fed from the IREF source with its 2.3 V compliance, and
+DIV1 with the inputs it drives in the macro, as the wakeup bench's tune runs
+do, and the spectrum bench drives the chain through the macro's own level
+shifters from 1.2 V logic. The table below compares the rows' figures
+(schematic, `signoff sim` at one corner each, at commit 866272b, against the
+sign-off run at f81d3d1).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vco_startup ratio, before and after
+     - vco_tuning VTUNE (%), before and after
+   * - tt
+     - 2.596, 2.593
+     - 44.48, 44.51
+   * - ss
+     - 2.369, 2.389
+     - 25.60, 25.13
+   * - ff
+     - 2.546, 2.547
+     - 59.29, 60.25
+   * - ss_cold
+     - 2.595, 2.606
+     - 33.96, 33.23
+
+Every coarse code's frequency at the tune ends moved by less than 3 MHz at
+tt. The spectrum bench at tt reads, in the upper band, an image of
+-23.95 dBc, 682.3 mVpp at the LO2 pins and 3.79 degrees of systematic
+quadrature error (-24.0 dBc and 678 mVpp with the sources, 5.11), and in
+the lower band 694.0 mVpp and 0.002 degree. With DIV1 in place the first vco_tuning run at tt
+reached its 10-minute limit after 12 of its 15 runs, so its search now
+takes Illinois steps (false position, with the weight of an end kept twice
+halved) and stops after four, where six bisections were taken. At tt it
+then used 13 runs and 867 CPU-seconds on a machine carrying up to 12
+simulations on 8 cores, and its limit is 45 minutes.
+
 6 Whole macro
 =============
 
@@ -898,3 +942,42 @@ model_image). The planted fault was caught and the 48 tests passed. The ff
 runs, whose tune search and whole run took about 110 minutes, set the
 length of the whole run, near its two hours; the search's waste that 5.10
 names is the first place to take that time back.
+
+7 Layout
+========
+
+7.1 DIV1 drawn
+--------------
+
+DIV1 is drawn by layout/div1.py, a gdstk script that writes
+build/layout/div1.gds (`make layout`). Its Nx=1 transistors are the kit's
+npn13G2 cell from sg13g2_pr. The library holds no Nx=2 or Nx=8 cell, so the
+script steps the kit's cell at the emitter pitch as IHP's PCell does and
+copies its texts, which the kit's DRC deck reads to recognise the device;
+the drawn layers were compared once with the PCell's own Nx=2 and Nx=8.
+Neighbouring transistors share their substrate rings at a 5.8 um pitch.
+Long rsil and rppd resistors are drawn as series segments, which LVS
+merges. The master and slave latches are mirror images about the clock
+followers, and the outputs run on short trunks over the pair row, P on
+Metal3 and N on Metal4, with crossovers drawn as mirror pairs of equal
+length. Exact mirror neighbours are not reached: the divider's inversion
+puts the two sense pairs' collector stubs in different places, and the
+master's crossovers pass over the slave's on a short Metal4 bridge.
+
+`signoff run signoff/div1.toml` at the working tree of commit 866272b gave
+SIGNOFF PASS: the kit's DRC clean, LVS matching 38 devices and 9 ports,
+capacitance-only extraction with 331.2 fF of wiring, an area of 116.6 by
+50.6 um (5906 um2), and div1_range on the extracted netlist at ss with its
+smallest swing 507.8 mVpp at 42 GHz (632.1 mVpp from the schematic in the
+sign-off run at f81d3d1). The extracted output nodes carry 5.0 fF (IP, QP)
+and 5.8 fF (IN, QN) of wiring, so I and Q agree within 1%. The planted
+fault, the master's IP load wired to the IN trunk, fails LVS.
+
+42 GHz at ss is the edge. Earlier versions with 19, 9 and about 6 fF of
+wiring on each output stopped dividing there, and the drawn netlist stops
+dividing at 42 GHz with 10% more output wiring; the schematic alone stops
+with about 8 fF more on each output. The output routes were cut to the
+5 to 6 fF above for that reason. These figures include the bench's
+estimate of the routes to DIV2 and the LO1 buffers (15 fF a node). The
+macro's rows do not run DIV1 extracted yet (signoff/pending,
+div1_in_macro).

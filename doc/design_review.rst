@@ -156,6 +156,11 @@ sign-off configuration unless a row says otherwise.
      - major
      - Every node that loses its bias in power-down is clamped or returned to a rail.
      - quad_error with every sample converging, lo2_image at ff (met, -22.9 dBc in the spectrum bench), the spectrum bench without rshunt, and a two-gmin comparison of the power-down operating point (design notes, 4.4 and 4.6).
+   * - L7
+     - vco_tuning and vco_startup fed the VCO tail from an ideal source and loaded the VCO buffer with an estimate of DIV1; the spectrum bench drove EN, DIV3_EN, MIX_DB and LOAD_UP from sources; the wakeup bench drove its logic pins with no source impedance.
+     - major
+     - The bias block, from the IREF source with its 2.3 V compliance, and DIV1 with the loads it has in the macro, in both VCO benches; the macro's level shifters in the spectrum bench; every logic pin of the wakeup bench through 1 kohm and 20 fF with 100 ps edges.
+     - vco_tuning, vco_startup and spectrum, rerun at each corner with the real blocks (design notes 5.12), and the wakeup bench.
    * - L8
      - The landed wakeup deck took 5551 CPU-seconds for 95 ns at tt on an idle core.
      - major
