@@ -943,6 +943,57 @@ runs, whose tune search and whole run took about 110 minutes, set the
 length of the whole run, near its two hours; the search's waste that 5.10
 names is the first place to take that time back.
 
+6.5 CPU time of one wake-up run
+-------------------------------
+
+Three wakeup benches were timed with /usr/bin/time, each in the upper band
+and each run with `signoff sim` (tune search and whole run): tt and ss at
+commit 5626aac, and ff with the search of 5.10 at commit 866272b. No run
+shared a core, but the machine was not idle: it carried these three runs
+and one to three single-thread block simulations on its eight cores, and
+for about 18 minutes of the ff run a mismatch batch raised the load to 12.
+The table below gives the figures (schematic, self-heating on). The whole
+run's CPU time is the bench's own count of its one ngspice process; the
+bench's total is user and system time of the whole command.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tune runs
+     - tune search (CPU s)
+     - whole run (CPU s)
+     - bench total (CPU s)
+     - wall time (min)
+   * - tt
+     - 9
+     - 973
+     - 2518
+     - 3500
+     - 58.5
+   * - ss
+     - 10
+     - 1000
+     - 2270
+     - 3278
+     - 54.8
+   * - ff
+     - 15
+     - 1556
+     - 3768
+     - 5337
+     - 97.9
+
+The whole run at tt takes 42 CPU-minutes, so the aim of 30 on an idle core
+is not met, and it stays listed in signoff/pending. The settings tried to
+shorten it are those of 5.2 (trapezoidal integration, kept; xtrtol 7 and
+self-heating off in the divider chain, both rejected because they moved
+the frequency or the swings by more than a tenth of their margins) and KLU
+(kept until it stopped at ff, 5.11). At ff the new search took 15 tune runs where the sign-off run at
+f81d3d1 took 25, and LO2 ended 0.048% above its target (code 3, VTUNE
+0.728 V). The wakeup bench's limit is 300 minutes, three times the ff
+bench's time on this machine.
+
 7 Layout
 ========
 
@@ -964,7 +1015,7 @@ length. Exact mirror neighbours are not reached: the divider's inversion
 puts the two sense pairs' collector stubs in different places, and the
 master's crossovers pass over the slave's on a short Metal4 bridge.
 
-`signoff run signoff/div1.toml` at the working tree of commit 866272b gave
+`signoff run signoff/div1.toml` on the files of commit cc2b3b5 gave
 SIGNOFF PASS: the kit's DRC clean, LVS matching 38 devices and 9 ports,
 capacitance-only extraction with 331.2 fF of wiring, an area of 116.6 by
 50.6 um (5906 um2), and div1_range on the extracted netlist at ss with its
@@ -981,3 +1032,92 @@ with about 8 fF more on each output. The output routes were cut to the
 estimate of the routes to DIV2 and the LO1 buffers (15 fF a node). The
 macro's rows do not run DIV1 extracted yet (signoff/pending,
 div1_in_macro).
+
+8 Crossed corners
+=================
+
+The locked corners pair slow process with 3.0 V and fast process with
+3.6 V and -40 C. Each block's shortest bench was run once more, outside CI,
+at the crossings that the specification's ranges allow, defined in
+signoff/crossed/atrium_lo_crossed.toml: slow process cold at 3.6 V (slow
+cold at 3.0 V is the locked ss_cold), fast process hot at both supply
+ends, and passives and HBTs at one extreme with the MOS devices at the
+other, at 3.3 V and 27 C. Every run is `signoff sim` on the schematic with
+the circuits and benches of commit 866272b, one corner each, without
+mismatch. The powerdown bench
+holds its own 85 C at every crossing, as its row does. The table below
+gives the figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - bias loop (deg)
+     - vco_startup
+     - div1_range (mVpp)
+     - lo2_image (dBc)
+     - LO2 swing, upper and lower (mVpp)
+     - largest Vce (V)
+     - power-down, no sequencer (uA)
+   * - ss, wcs, 3.6 V, -40 C
+     - 79.5
+     - 2.608
+     - 760.2
+     - -25.1
+     - 749, 754
+     - 1.427
+     - 1.296
+   * - ff, bcs, 3.0 V, 85 C
+     - 74.2
+     - 2.523
+     - 664.0
+     - -23.1
+     - 570, 552
+     - 1.217
+     - 0.270
+   * - ff, bcs, 3.6 V, 85 C
+     - 73.6
+     - 2.530
+     - 689.0
+     - -22.8
+     - 588, 579
+     - 1.393
+     - 0.219
+   * - MOS ff, passives and HBTs wcs
+     - 78.9
+     - 2.522
+     - 724.5
+     - -24.2
+     - 575, 663
+     - 1.375
+     - 0.654
+   * - MOS ss, passives and HBTs bcs
+     - 75.7
+     - 2.604
+     - 672.5
+     - -22.6
+     - 674, 600
+     - 1.277
+     - 0.588
+
+Every block works at every crossing, and every row that these benches
+judge is met there. vco_tuning, run at the two mixed crossings, puts the
+VCO at 38.4 GHz at 20.8% of VTUNE (code 0) and at 74.0% (code 3); at the
+other three the core's small-signal frequency range lies inside the span
+of the locked corners, so it was not run there. The mixer loads centre at
+9.19 to 10.14 GHz (loaded Q 3.8 to 4.2) and 13.86 to 15.07 GHz (Q 5.3 to
+5.9). The largest Vce, 1.427 V, is DIV1's clock follower at ss, 3.6 V and
+-40 C, from the operating_point bench, which runs without self-heating.
+With self-heating on, the whole macro's operating point at ff, 3.6 V and
+85 C now converges: ngspice reports once that the thermal limiting
+function received NaN during the iterations, and the final point reads
+51.5 mA and a largest Vce of 1.385 V, with no NaN among its figures.
+
+Two findings remain. The upper band's systematic quadrature error reads
+2.5 to 3.7 degrees at the crossings, as at the locked corners; it is open
+under quad_error. The analog power-down current reaches 1.30 uA at ss,
+3.6 V and 85 C, and 0.59 to 0.65 uA at the mixed crossings, over the
+0.5 uA share that the budget gives the analog side, though the locked row
+is judged at ff and 85 C alone; it is listed in signoff/pending
+(pd_current_crossed) until the sequencer's gates are in the powerdown
+bench and the whole figure is known.

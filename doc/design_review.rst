@@ -64,7 +64,7 @@ covers the finding, and says where that run has not been made yet.
      - The CPU table left out the planted faults and the drawn DIV1, and the 12 minutes of a wakeup run were a guess.
      - major
      - Every configuration and fault is in the table, and one wakeup run at ss is timed.
-     - The wakeup runs at every corner print their CPU time: 2464 to 2564 CPU-seconds at ss, with eight such runs at once on eight cores (design notes 6.3); no run on an idle core has been timed. The wall time of the CI run.
+     - The wakeup runs at every corner print the CPU time of their tune search and whole run. Timed with /usr/bin/time on a core of its own, on a loaded machine, the ss bench took 3278 CPU-seconds, 2270 of them in the whole run (design notes 6.5); no run on an idle machine has been timed. The wall time of the CI run.
    * - R10
      - ss_cold: lv switches at the secondary's 0.6 V get too little drive, and a short varactor steps at the ends of the VTUNE window.
      - blocker
@@ -165,12 +165,12 @@ sign-off configuration unless a row says otherwise.
      - The landed wakeup deck took 5551 CPU-seconds for 95 ns at tt on an idle core.
      - major
      - Trapezoidal integration and the other settings of the design notes, each compared against a fine-step reference run.
-     - The CPU time of the wakeup runs, recorded in the design notes (6.1), and the wall time of the CI run. The 30-minute aim on an idle core is not shown.
+     - Three wakeup benches timed with /usr/bin/time, each on a core of its own on a loaded machine (design notes 6.5): the whole run at tt took 2518 CPU-seconds, so the 30-minute aim is not met and stays in signoff/pending (wakeup_cpu_time). The wall time of the CI run.
    * - L9
      - Bench limits at twice the measured time let met rows time out on a loaded machine.
      - minor
      - Every bench's limit is at least three times its time on an idle core.
-     - The CI run.
+     - The CI run. The wakeup bench's limit is 300 minutes against 98 for the ff bench on a loaded machine, and vco_tuning's is 45 minutes (design notes 5.12 and 6.5).
    * - L10
      - Spectrum bench, upper band: LO2 at 567 mVpp at tt but 263 mVpp at ss.
      - major
@@ -191,3 +191,26 @@ sign-off configuration unless a row says otherwise.
      - minor
      - The power-down path's switch is the same kind of device as the new pass device.
      - iref_pd_v printed by the wakeup bench at ss_cold.
+
+4 Crossed corners
+=================
+
+The specification's ranges allow process, supply and temperature to cross
+in ways that the locked corners do not. The row below names the runs that
+cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Slow process cold at 3.6 V, fast process hot at 3.0 and 3.6 V, and passives and HBTs at one extreme with MOS at the other: a block could stop or miss a row where no locked corner looks.
+     - major
+     - Each block's shortest bench run once at every crossing; a block that fails there is mended, or its case kept as a row or listed.
+     - Runs of signoff/crossed/atrium_lo_crossed.toml (design notes 8): every block works and every judged row is met; the analog power-down current at ss, 3.6 V and 85 C is listed in signoff/pending.
+

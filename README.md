@@ -37,6 +37,7 @@ On a fresh machine, each command below does its own set-up.
 | Command | What it does |
 |---|---|
 | `bash .ci/run` | installs the packages, builds the sequencer, runs the tests and `signoff run` on every configuration, and prints the open items |
+| `make layout` | draws DIV1 into `build/layout/div1.gds`; `make figures` redraws `doc/figures/div1_layout.png` from it |
 | `make main` | searches the VCO's coarse code and tune voltage for 38.4 GHz at the typical corner, runs the whole-macro wake-up there in the upper band (about 50 CPU-minutes on a loaded machine), prints its figures and writes `doc/figures/wakeup_lo2.png` |
 
 `make check` is the test command that `.ci/run` calls once the packages are in place. `signoff` runs one simulation a core, and the eight whole-macro wake-up runs dominate its time, so CI needs eight cores to finish within its two hours.
@@ -53,5 +54,6 @@ On a fresh machine, each command below does its own set-up.
 | atrium_lo/ | Python package: raw-file reader, measurements, sizing tables, bench figures, plots |
 | tables/ | generated gm/Ic and gm/Id tables (`make tables`) |
 | tests/ | pytest tests and their inputs |
-| signoff/ | the sign-off configuration, the locked limits and the open items |
+| layout/ | DIV1's gdstk layout script and the script that draws its picture |
+| signoff/ | the sign-off configurations (the macro and the drawn DIV1), the locked limits and the open items; signoff/crossed holds the crossed corners, run by hand outside CI |
 | doc/ | design review, design notes and figures |
