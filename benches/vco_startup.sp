@@ -48,21 +48,8 @@ rdcp     ttp      0        1g
 rdcn     ttn      0        1g
 
 * DIV1 with its wires and the inputs it drives in the macro
-cwp      vcop     0        9f
-cwn      vcon     0        9f
-xdiv1    vcc      0        bs       vcop  vcon     d1ip     d1in     d1qp  d1qn  div1
-cwip     d1ip     0        15f
-cwin     d1in     0        15f
-cwqp     d1qp     0        15f
-cwqn     d1qn     0        15f
-xdiv2i   vcc      0        bs       d1ip  d1in     div2_dummy
-xdiv2q   vcc      0        bs       d1qp  d1qn     div2_dummy
-xlo1i    vcc      0        bs       d1ip  d1in     lo1ip    lo1in    lo1_buffer
-xlo1q    vcc      0        bs       d1qp  d1qn     lo1qp    lo1qn    lo1_buffer
-cl1      lo1ip    0        65f
-cl2      lo1in    0        65f
-cl3      lo1qp    0        65f
-cl4      lo1qn    0        65f
+.include div1_load.inc
+xload    vcc      0        bs       vcop  vcon     div1_load
 
 .options method=gear reltol=1e-4
 

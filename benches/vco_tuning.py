@@ -30,6 +30,7 @@ NOISE_STEP = 10e-12
 NOISE_STOP = 2e-9
 
 IREF_SOURCE = os.path.join(os.path.dirname(os.path.abspath(__file__)), 'iref_source.inc')
+DIV1_LOAD = os.path.join(os.path.dirname(os.path.abspath(__file__)), 'div1_load.inc')
 
 
 class SimulationError(RuntimeError):
@@ -91,6 +92,7 @@ def deck(code, vtune, header, netlist, params, seed):
 .include {header}
 .include {netlist}
 .include {IREF_SOURCE}
+.include {DIV1_LOAD}
 {params}
 
 * supplies and controls
@@ -117,21 +119,7 @@ xtank  0      vddl   en     vtune  coarse0 coarse1 tp tn  vco_tank
 xbuf   vcc    0      bs     tp     tn     vcop   vcon   vco_buffer
 
 * DIV1 with its wires and the inputs it drives in the macro
-cwp    vcop   0      9f
-cwn    vcon   0      9f
-xdiv1  vcc    0      bs     vcop   vcon   d1ip   d1in   d1qp   d1qn   div1
-cwip   d1ip   0      15f
-cwin   d1in   0      15f
-cwqp   d1qp   0      15f
-cwqn   d1qn   0      15f
-xdiv2i vcc    0      bs     d1ip   d1in   div2_dummy
-xdiv2q vcc    0      bs     d1qp   d1qn   div2_dummy
-xlo1i  vcc    0      bs     d1ip   d1in   lo1ip  lo1in  lo1_buffer
-xlo1q  vcc    0      bs     d1qp   d1qn   lo1qp  lo1qn  lo1_buffer
-cl1    lo1ip  0      65f
-cl2    lo1in  0      65f
-cl3    lo1qp  0      65f
-cl4    lo1qn  0      65f
+xload  vcc    0      bs     vcop   vcon   div1_load
 
 * start-up noise
 {noise_source(seed)}

@@ -84,6 +84,7 @@ def tune_deck(header, netlist, params, code, vtune, seed, stop=TUNE_STOP):
 .include {netlist}
 .include {STDCELLS}
 .include {ROOT / 'benches/iref_source.inc'}
+.include {ROOT / 'benches/div1_load.inc'}
 {params}
 {OPTIONS}
 
@@ -105,21 +106,7 @@ xtank      0      vddl   en     vtune  coarse0 coarse1 tp   tn     vco_tank
 xvbuf      vcc    0      bs     tp     tn     vcop   vcon   vco_buffer
 
 * DIV1 with its wires and the inputs it drives in the macro
-cw_ckp     vcop   0      9f
-cw_ckn     vcon   0      9f
-xdiv1      vcc    0      bs     vcop   vcon   d1ip   d1in   d1qp   d1qn   div1
-cw_d1ip    d1ip   0      15f
-cw_d1in    d1in   0      15f
-cw_d1qp    d1qp   0      15f
-cw_d1qn    d1qn   0      15f
-xdiv2i     vcc    0      bs     d1ip   d1in   div2_dummy
-xdiv2q     vcc    0      bs     d1qp   d1qn   div2_dummy
-xlo1i      vcc    0      bs     d1ip   d1in   lo1ip  lo1in  lo1_buffer
-xlo1q      vcc    0      bs     d1qp   d1qn   lo1qp  lo1qn  lo1_buffer
-cl1        lo1ip  0      65f
-cl2        lo1in  0      65f
-cl3        lo1qp  0      65f
-cl4        lo1qn  0      65f
+xload      vcc    0      bs     vcop   vcon   div1_load
 
 {noise.sources({"tank": ("tp", "tn")}, TUNE_KICK_START, TUNE_KICK_LENGTH, seed)}
 
