@@ -994,6 +994,26 @@ f81d3d1 took 25, and LO2 ended 0.048% above its target (code 3, VTUNE
 0.728 V). The wakeup bench's limit is 300 minutes, three times the ff
 bench's time on this machine.
 
+6.6 Sign-off run at 342304a
+---------------------------
+
+A clean-clone run of `.ci/run` at commit 342304a (HOME empty, the shared
+folder copied beside the clone, eight cores) exited 0: SIGNOFF OPEN for the
+macro and SIGNOFF PASS for the drawn DIV1. It took 123.8 minutes of wall
+time and 51939 CPU-seconds, over the two hours that CI is allowed; for
+about its first 40 minutes one more single-thread simulation shared the
+machine. 14 of the 18 rows passed, and the four that failed are listed
+(pd_current, quad_error, function_corners, model_image). quad_error reads
+4.10 degrees in the lower band, now within its 5, and 8.57 in the upper
+band. Every wake-up run finished its 110 ns, READY rose 52.2 ns after
+release everywhere, LO2 was valid 7.6 to 11.4 ns after release, and LO2
+ended at most 0.052% from its target. The tune searches took 7 runs at tt
+and ss_cold, 8 at ss and 15 at ff (against 9, 10, 9 and 25 in 6.4), but
+the ff whole runs took 4142 and 4149 CPU-seconds, and the spectrum
+samples and vco_tuning runs, queued behind the wake-up runs, ran last. The
+CI length is not yet inside its limit; the whole run's CPU time (6.5) is
+where it has to come from.
+
 7 Layout
 ========
 

@@ -24,7 +24,7 @@ ATRIUM-LO is a local-oscillator hard macro for IHP SG13G2 microwave radios. One 
 
 ## Results
 
-A clean-clone run of `.ci/run` at commit f81d3d1 ended SIGNOFF OPEN in 112 minutes on eight cores: 14 of the 18 rows passed, and the four that did not (pd_current, quad_error, function_corners, model_image) are listed in `signoff/pending`. Every figure in it comes from a schematic simulation. The wake-up runs of the whole macro with the co-simulated sequencer finished at all four corners in both bands. LO2 was valid 7.6 to 11.4 ns after release, against 60 ns; READY rose 52.2 ns after release; the smallest LO1 or LO2 swing was 647.6 mVpp at tt and 381.3 mVpp at ss in the upper band, against 400 mVpp; the macro drew 178.7 mW at tt in the upper band; no lv device saw more than 1.29 V; and LO2 ended within 0.043% of its target frequency. The design notes (sections 5 and 6) give the runs in full, and `signoff/pending` lists every row that is not met or not built, with its figure and cause.
+A clean-clone run of `.ci/run` at commit 342304a exited 0 in 124 minutes on eight cores, over the two hours that CI is allowed. The macro's configuration ended SIGNOFF OPEN: 14 of the 18 rows passed, and the four that did not (pd_current, quad_error in the upper band, function_corners, model_image) are listed in `signoff/pending`. The drawn DIV1 ended SIGNOFF PASS, with div1_range at 507.8 mVpp on its extracted netlist at ss. Every other figure comes from a schematic simulation. The wake-up runs of the whole macro with the co-simulated sequencer finished at all four corners in both bands. LO2 was valid 7.6 to 11.4 ns after release, against 60 ns; READY rose 52.2 ns after release; the smallest LO1 or LO2 swing was 647.6 mVpp at tt and 381.0 mVpp at ss in the upper band, against 400 mVpp; the macro drew 178.7 mW at tt in the upper band; no lv device saw more than 1.29 V; and LO2 ended within 0.052% of its target frequency. The design notes (sections 5 to 8) give the runs in full.
 
 ## Tools
 
