@@ -38,9 +38,9 @@ TUNE_WINDOW = 2e-9
 # corner runs to 25 ns and reads both windows; their difference corrects
 # every later short run to its settled frequency. The difference moves with
 # VTUNE (at ss 70 MHz at 0.6 V, 5 MHz at 0.28 V), so a second long run at
-# the setting found renews it there; each reading takes the offset of the
-# long run nearest to it, and the search resumes from the readings if the
-# target is then missed.
+# the setting found renews it there; each reading takes the offset drawn
+# linearly in VTUNE between the long runs, and the search resumes from the
+# readings if the target is then missed.
 SETTLED_STOP = 25e-9
 CONFIRM_RUNS = 2
 TUNE_KICK_START = 2e-9
