@@ -176,10 +176,13 @@ def spectrum(plot, band):
         figures["image_mixer_dbc"] = measure.worst(mixer)[0]
         figures["image_dbc"] = measure.worst(pins)[0]
 
-        # third harmonic of the 4.8 GHz drive
+        # third and fifth harmonics of the 4.8 GHz drive, and the quadrature
+        # error they can set at most
         t, v = differential(plot, "xchain.d3p", "xchain.d3n")
-        first, third = np.abs(measure.tones(t, v, base, FFT_PERIODS, stop, [base, 3 * base]))
+        first, third, fifth = np.abs(measure.tones(t, v, base, FFT_PERIODS, stop, [base, 3 * base, 5 * base]))
         figures["div3_h3"] = third / first
+        figures["div3_h5"] = fifth / first
+        figures["div3_systematic_rad"] = 2 * figures["div3_h3"] / 3 + 2 * figures["div3_h5"]
 
     # quadrature and swing at the pins
     t, i = differential(plot, "lo2_ip", "lo2_in")

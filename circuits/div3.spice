@@ -1,5 +1,5 @@
 * ============================================================================
-* div3.spice  gated CML divider by two with RC low-pass output
+* div3.spice  gated CML divider by two with tuned output stage
 * ============================================================================
 
 .subckt div3 VCC VSS BS EN D3EN D3ENB CKP CKN OP ON
@@ -92,8 +92,8 @@ xrst     sdeg     VSS      VSS      rppd w=1u l=1u
 * ----------------------------------------------------------------------------
 * Output low-pass
 * ----------------------------------------------------------------------------
-* The last capacitor is the load, the two mixer inputs and 150 um of wire
-* (about 60 fF), so the second section sits near 7.8 GHz.
+* The last capacitor is a cap_cmim with the output pair's input, about the
+* 38 fF that the mixer inputs and their wire put there before.
 
 * first section
 xrap     masterp  midp     VSS      rppd w=1u l=1u              $ 327 ohm
@@ -102,8 +102,46 @@ xcap     midp     VSS      cap_cmim w=5.5u l=5.5u               $ 45 fF
 xcan     midn     VSS      cap_cmim w=5.5u l=5.5u
 
 * second section
-xrbp     midp     OP       VSS      rppd w=1u l=1u
-xrbn     midn     ON       VSS      rppd w=1u l=1u
+xrbp     midp     basep    VSS      rppd w=1u l=1u
+xrbn     midn     basen    VSS      rppd w=1u l=1u
+xcbp     basep    VSS      cap_cmim w=4.3u l=4.3u               $ 28 fF
+xcbn     basen    VSS      cap_cmim w=4.3u l=4.3u
+
+* ----------------------------------------------------------------------------
+* Tuned output stage
+* ----------------------------------------------------------------------------
+* The RC sections leave a third harmonic of 0.07 (ss) to 0.12 (ff) and a
+* fifth of up to 0.02. The LC load takes the third down 12 to 17 times and
+* the fifth 23 to 31 times. At a loaded Q of 5 the ff corner kept 0.010 of
+* third harmonic, so the load runs at Q 6.7 with a coil Q of 10.
+
+* pair, 0.77 mA each at tt
+xpairp   OP       basep    emitterp VSS   npn13G2 Nx=1 selft={hbt_selft}
+xpairn   ON       basen    emittern VSS   npn13G2 Nx=1 selft={hbt_selft}
+
+* emitter resistors, 190 ohm, gain 1.2 at tt
+* Sized for the LO2 swing at ss, where the drive falls to 0.58 of tt's.
+* At tt the drive is then 0.26 V, 55% above the old RC output.
+xseriesp emitterp tail     VSS      rppd w=2u l=1.2u
+xseriesn emittern tail     VSS      rppd w=2u l=1.2u
+
+* tail, 1.55 mA at tt, 1.2 mA at ss, 1.9 mA at ff
+* The resistor hangs from an emitter level that follows VCC. It is
+* switched as the follower loads, since D3EN follows the band in power-down.
+xtail    tail     sink     VSS      rppd w=2u l=9.6u
+xswitch  sink     D3EN     middle   VSS   sg13_hv_nmos w=40u l=0.45u ng=8 as=6p ad=6p ps=52u pd=52u   $ 0.05 V each at tt
+xenable  middle   EN       VSS      VSS   sg13_hv_nmos w=40u l=0.45u ng=8 as=6p ad=6p ps=52u pd=52u
+
+* LC load, 4.62, 4.86 and 5.12 GHz at ss, tt and ff
+* cap_cmim and the HBT capacitance rise 10% at ss and fall 10% at ff, the
+* inductor not at all. The load is tuned a little above 4.8 GHz at tt,
+* because ss is short of swing and ff has the most harmonic to reject.
+xcoilp   VCC      OP       inductor_q l=1.6n q=10 f0=4.8g
+xcoiln   VCC      ON       inductor_q l=1.6n q=10 f0=4.8g
+xtankp   OP       VCC      cap_cmim w=20.5u l=20.5u             $ 630 fF, 94% of the node
+xtankn   ON       VCC      cap_cmim w=20.5u l=20.5u
+xlossp   OP       VCC      VSS      rppd w=1u l=12u             $ 3.2 kohm, with the coil's 480 ohm and the mixers' 1.4 kohm
+xlossn   ON       VCC      VSS      rppd w=1u l=12u
 
 * ----------------------------------------------------------------------------
 * Off-state clamps
@@ -117,5 +155,11 @@ xkmtail  mtail    D3EN     VCC      VCC   sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p
 xkssense ssense   D3EN     VCC      VCC   sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xkshold  shold    D3EN     VCC      VCC   sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xkstail  stail    D3EN     VCC      VCC   sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xktail   tail     D3EN     VCC      VCC   sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+
+* The output stage's tail also goes to VCC on EN, because in power-down
+* D3EN may be high. With D3EN low the node between its switches goes to VSS.
+xktailen tail     EN       VCC      VCC   sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xkmiddle middle   D3ENB    VSS      VSS   sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 .ends div3

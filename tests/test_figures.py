@@ -76,3 +76,38 @@ def test_image_and_start_times():
     assert found["lo2_image_dbc"] == pytest.approx(20 * np.log10(0.03 / 0.3), abs=0.1)
     assert found["start_div1_ns"] == pytest.approx(5.0, abs=0.2)
     assert found["iref_run_v"] == pytest.approx(1.8)
+
+
+# ----------------------------------------------------------------------------
+# Spectrum bench
+# ----------------------------------------------------------------------------
+def spectrum_plot(third, fifth):
+    """Chain waveforms over 8 ns with the given harmonics on the 4.8 GHz drive."""
+    t = np.arange(0, 8e-9 + STEP / 2, STEP)
+    base = figures.F_SOURCE / 8
+    plot = raw.Plot("synthetic", "Transient Analysis", "real")
+    vectors = {"time": t}
+
+    def pair(name, signal):
+        vectors[f"v({name}p)"] = 3.0 + signal / 2
+        vectors[f"v({name}n)"] = 3.0 - signal / 2
+
+    drive = 0.2 * (np.cos(2 * np.pi * base * t) + third * np.cos(6 * np.pi * base * t)
+                   + fifth * np.cos(10 * np.pi * base * t))
+    pair("xchain.d3", drive)
+    for side, lag in (("i", 0), ("q", 90)):
+        wanted = 0.3 * np.cos(2 * np.pi * 3 * base * t - np.radians(lag))
+        image = 0.01 * np.cos(2 * np.pi * base * t)
+        pair(f"lo2_{side}", wanted + image)
+        pair(f"xchain.m{side}", wanted + image)
+    plot.vectors = vectors
+    return plot
+
+
+def test_spectrum_prints_drive_harmonics_and_their_bound():
+    found = figures.spectrum(spectrum_plot(third=0.006, fifth=0.0005), band=1)
+    assert found["div3_h3"] == pytest.approx(0.006, rel=0.01)
+    assert found["div3_h5"] == pytest.approx(0.0005, rel=0.02)
+    assert found["div3_systematic_rad"] == pytest.approx(2 * 0.006 / 3 + 2 * 0.0005, rel=0.01)
+    assert found["quad_error_deg"] == pytest.approx(0, abs=0.05)
+    assert found["image_dbc"] == pytest.approx(20 * np.log10(0.01 / 0.3), abs=0.1)
