@@ -6,6 +6,9 @@ spectrum  divider-mixer chain from a 38.4 GHz source, LO2 image and quadrature
 * real bias block. EN rises at 0.1 ns, because an operating point with the
 * latches powered and the clock balanced is singular and often fails to
 * converge. The FFT covers the last 10 periods of 4.8 GHz.
+* BS comes up 4 to 5 ns after EN, and DIV3's tuned output then takes about
+* 2 ns to settle, so the run lasts 10 ns. At 8 ns the FFT caught DIV3's
+* start at ss.
 
 .include iref_source.inc
 .include ../circuits/atrium_lo.spice
@@ -53,7 +56,7 @@ cl6 lo2_in 0 50f
 cl7 lo2_qp 0 50f
 cl8 lo2_qn 0 50f
 
-.tran 1p 8n 0 1p
+.tran 1p 10n 0 1p
 .control
 save v(lo2_ip) v(lo2_in) v(lo2_qp) v(lo2_qn) v(lo1_ip) v(lo1_in) v(lo1_qp) v(lo1_qn)
 + v(xchain.d3p) v(xchain.d3n) v(xchain.mip) v(xchain.min) v(xchain.mqp) v(xchain.mqn)
