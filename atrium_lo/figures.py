@@ -197,6 +197,41 @@ def spectrum(plot, band):
 
 
 # ----------------------------------------------------------------------------
+# DIV2 mismatch bench
+# ----------------------------------------------------------------------------
+F_DIV2 = 9.6e9
+DIV2_PERIODS = 20
+
+
+def div2_mismatch(plot, band):
+    figures = OrderedDict()
+    stop = plot["time"].real[-1]
+    start = stop - DIV2_PERIODS / F_DIV2
+
+    # quadrature and swing of DIV2's outputs
+    t, i = differential(plot, "d2ip", "d2in")
+    _, q = differential(plot, "d2qp", "d2qn")
+    phase = measure.iq_phase(t, i, q, F_DIV2, DIV2_PERIODS, stop)
+    figures["div2_iq_phase_deg"] = phase
+    figures["div2_quad_error_deg"] = phase - 90.0
+    figures["div2_swing_mvpp"] = min(measure.swing(t, i, start, stop), measure.swing(t, q, start, stop)) * 1e3
+    figures["f_div2_ghz"] = measure.frequency(t, i, start, stop) / 1e9
+
+    # quadrature at the LO2 pins, over the same window
+    wanted = F_DIV2 * (3 / 2 if band else 1)
+    t, i = differential(plot, "lo2_ip", "lo2_in")
+    _, q = differential(plot, "lo2_qp", "lo2_qn")
+    periods = int(round(DIV2_PERIODS * wanted / F_DIV2))
+    figures["lo2_quad_error_deg"] = measure.iq_phase(t, i, q, wanted, periods, stop) - 90.0
+
+    # DIV2's supply current
+    t = plot["time"].real
+    keep = t >= start
+    figures["icc_div2_ma"] = -TRAPEZOID(plot["i(vcc_div2)"].real[keep], t[keep]) / (t[keep][-1] - t[keep][0]) * 1e3
+    return figures
+
+
+# ----------------------------------------------------------------------------
 # Command line, as a bench's post script
 # ----------------------------------------------------------------------------
 def main(argv):
@@ -206,6 +241,8 @@ def main(argv):
     plot = raw.read(folder / f"{bench}.raw")
     if bench == "spectrum":
         figures = spectrum(plot, band)
+    elif bench == "div2_mismatch":
+        figures = div2_mismatch(plot, band)
     else:
         raise SystemExit(f"no figures for bench {bench}")
     for name, value in figures.items():
