@@ -208,14 +208,20 @@ def div2_mismatch(plot, band):
     stop = plot["time"].real[-1]
     start = stop - DIV2_PERIODS / F_DIV2
 
-    # quadrature and swing of DIV2's outputs
-    t, i = differential(plot, "d2ip", "d2in")
-    _, q = differential(plot, "d2qp", "d2qn")
+    # quadrature and swing at the quads, behind the polyphase filter
+    t, i = differential(plot, "lip", "lin")
+    _, q = differential(plot, "lqp", "lqn")
     phase = measure.iq_phase(t, i, q, F_DIV2, DIV2_PERIODS, stop)
     figures["div2_iq_phase_deg"] = phase
     figures["div2_quad_error_deg"] = phase - 90.0
     figures["div2_swing_mvpp"] = min(measure.swing(t, i, start, stop), measure.swing(t, q, start, stop)) * 1e3
     figures["f_div2_ghz"] = measure.frequency(t, i, start, stop) / 1e9
+
+    # the same at DIV2's own outputs, ahead of the filter
+    t, i = differential(plot, "d2ip", "d2in")
+    _, q = differential(plot, "d2qp", "d2qn")
+    figures["latch_quad_error_deg"] = measure.iq_phase(t, i, q, F_DIV2, DIV2_PERIODS, stop) - 90.0
+    figures["latch_swing_mvpp"] = min(measure.swing(t, i, start, stop), measure.swing(t, q, start, stop)) * 1e3
 
     # quadrature at the LO2 pins, over the same window
     wanted = F_DIV2 * (3 / 2 if band else 1)

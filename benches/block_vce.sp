@@ -264,300 +264,176 @@ let y = vbc[17]
 echo dev xdiv1.xqst BS $&x $&y
 
 * xdiv2, div2
-let vce = vector(34)
-let vbc = vector(34)
+let vce = vector(18)
+let vbc = vector(18)
 let vce[0] = v(vcc) - v(xdiv2.clkp)
 let vbc[0] = v(d1ip) - v(vcc)
-let vce[1] = v(vcc) - v(xdiv2.clkp)
-let vbc[1] = v(d1ip) - v(vcc)
-let vce[2] = v(vcc) - v(xdiv2.clkn)
-let vbc[2] = v(d1in) - v(vcc)
-let vce[3] = v(vcc) - v(xdiv2.clkn)
-let vbc[3] = v(d1in) - v(vcc)
-let vce[4] = v(xdiv2.fcolp) - v(xdiv2.fdegp1)
-let vbc[4] = v(bs) - v(xdiv2.fcolp)
-let vce[5] = v(xdiv2.fcolp) - v(xdiv2.fdegp2)
-let vbc[5] = v(bs) - v(xdiv2.fcolp)
-let vce[6] = v(xdiv2.fcoln) - v(xdiv2.fdegn1)
-let vbc[6] = v(bs) - v(xdiv2.fcoln)
-let vce[7] = v(xdiv2.fcoln) - v(xdiv2.fdegn2)
-let vbc[7] = v(bs) - v(xdiv2.fcoln)
-let vce[8] = v(d2in) - v(xdiv2.msense)
-let vbc[8] = v(d2qn) - v(d2in)
-let vce[9] = v(d2in) - v(xdiv2.msense)
-let vbc[9] = v(d2qn) - v(d2in)
-let vce[10] = v(d2ip) - v(xdiv2.msense)
-let vbc[10] = v(d2qp) - v(d2ip)
-let vce[11] = v(d2ip) - v(xdiv2.msense)
-let vbc[11] = v(d2qp) - v(d2ip)
-let vce[12] = v(d2in) - v(xdiv2.mhold)
-let vbc[12] = v(d2ip) - v(d2in)
-let vce[13] = v(d2in) - v(xdiv2.mhold)
-let vbc[13] = v(d2ip) - v(d2in)
-let vce[14] = v(d2ip) - v(xdiv2.mhold)
-let vbc[14] = v(d2in) - v(d2ip)
-let vce[15] = v(d2ip) - v(xdiv2.mhold)
-let vbc[15] = v(d2in) - v(d2ip)
-let vce[16] = v(xdiv2.msense) - v(xdiv2.mtail)
-let vbc[16] = v(xdiv2.clkp) - v(xdiv2.msense)
-let vce[17] = v(xdiv2.msense) - v(xdiv2.mtail)
-let vbc[17] = v(xdiv2.clkp) - v(xdiv2.msense)
-let vce[18] = v(xdiv2.mhold) - v(xdiv2.mtail)
-let vbc[18] = v(xdiv2.clkn) - v(xdiv2.mhold)
-let vce[19] = v(xdiv2.mhold) - v(xdiv2.mtail)
-let vbc[19] = v(xdiv2.clkn) - v(xdiv2.mhold)
-let vce[20] = v(xdiv2.mtcol) - v(xdiv2.mdeg)
-let vbc[20] = v(bs) - v(xdiv2.mtcol)
-let vce[21] = v(d2qn) - v(xdiv2.ssense)
-let vbc[21] = v(d2ip) - v(d2qn)
-let vce[22] = v(d2qn) - v(xdiv2.ssense)
-let vbc[22] = v(d2ip) - v(d2qn)
-let vce[23] = v(d2qp) - v(xdiv2.ssense)
-let vbc[23] = v(d2in) - v(d2qp)
-let vce[24] = v(d2qp) - v(xdiv2.ssense)
-let vbc[24] = v(d2in) - v(d2qp)
-let vce[25] = v(d2qn) - v(xdiv2.shold)
-let vbc[25] = v(d2qp) - v(d2qn)
-let vce[26] = v(d2qn) - v(xdiv2.shold)
-let vbc[26] = v(d2qp) - v(d2qn)
-let vce[27] = v(d2qp) - v(xdiv2.shold)
-let vbc[27] = v(d2qn) - v(d2qp)
-let vce[28] = v(d2qp) - v(xdiv2.shold)
-let vbc[28] = v(d2qn) - v(d2qp)
-let vce[29] = v(xdiv2.ssense) - v(xdiv2.stail)
-let vbc[29] = v(xdiv2.clkn) - v(xdiv2.ssense)
-let vce[30] = v(xdiv2.ssense) - v(xdiv2.stail)
-let vbc[30] = v(xdiv2.clkn) - v(xdiv2.ssense)
-let vce[31] = v(xdiv2.shold) - v(xdiv2.stail)
-let vbc[31] = v(xdiv2.clkp) - v(xdiv2.shold)
-let vce[32] = v(xdiv2.shold) - v(xdiv2.stail)
-let vbc[32] = v(xdiv2.clkp) - v(xdiv2.shold)
-let vce[33] = v(xdiv2.stcol) - v(xdiv2.sdeg)
-let vbc[33] = v(bs) - v(xdiv2.stcol)
+let vce[1] = v(vcc) - v(xdiv2.clkn)
+let vbc[1] = v(d1in) - v(vcc)
+let vce[2] = v(xdiv2.fcolp) - v(xdiv2.fdegp)
+let vbc[2] = v(bs) - v(xdiv2.fcolp)
+let vce[3] = v(xdiv2.fcoln) - v(xdiv2.fdegn)
+let vbc[3] = v(bs) - v(xdiv2.fcoln)
+let vce[4] = v(d2in) - v(xdiv2.msense)
+let vbc[4] = v(d2qn) - v(d2in)
+let vce[5] = v(d2ip) - v(xdiv2.msense)
+let vbc[5] = v(d2qp) - v(d2ip)
+let vce[6] = v(d2in) - v(xdiv2.mhold)
+let vbc[6] = v(d2ip) - v(d2in)
+let vce[7] = v(d2ip) - v(xdiv2.mhold)
+let vbc[7] = v(d2in) - v(d2ip)
+let vce[8] = v(xdiv2.msense) - v(xdiv2.mtail)
+let vbc[8] = v(xdiv2.clkp) - v(xdiv2.msense)
+let vce[9] = v(xdiv2.mhold) - v(xdiv2.mtail)
+let vbc[9] = v(xdiv2.clkn) - v(xdiv2.mhold)
+let vce[10] = v(xdiv2.mtcol) - v(xdiv2.mdeg)
+let vbc[10] = v(bs) - v(xdiv2.mtcol)
+let vce[11] = v(d2qn) - v(xdiv2.ssense)
+let vbc[11] = v(d2ip) - v(d2qn)
+let vce[12] = v(d2qp) - v(xdiv2.ssense)
+let vbc[12] = v(d2in) - v(d2qp)
+let vce[13] = v(d2qn) - v(xdiv2.shold)
+let vbc[13] = v(d2qp) - v(d2qn)
+let vce[14] = v(d2qp) - v(xdiv2.shold)
+let vbc[14] = v(d2qn) - v(d2qp)
+let vce[15] = v(xdiv2.ssense) - v(xdiv2.stail)
+let vbc[15] = v(xdiv2.clkn) - v(xdiv2.ssense)
+let vce[16] = v(xdiv2.shold) - v(xdiv2.stail)
+let vbc[16] = v(xdiv2.clkp) - v(xdiv2.shold)
+let vce[17] = v(xdiv2.stcol) - v(xdiv2.sdeg)
+let vbc[17] = v(bs) - v(xdiv2.stcol)
 let vce_max = vecmax(vce)
 let vce_min = vecmin(vce)
 let vbc_max = vecmax(vbc)
 echo xdiv2_vce_max_v = $&vce_max
 echo xdiv2_vce_min_v = $&vce_min
 echo xdiv2_vbc_max_v = $&vbc_max
-let vtl = vector(6)
-let vtl[0] = v(xdiv2.fcolp) - v(xdiv2.fdegp1)
-let vtl[1] = v(xdiv2.fcolp) - v(xdiv2.fdegp2)
-let vtl[2] = v(xdiv2.fcoln) - v(xdiv2.fdegn1)
-let vtl[3] = v(xdiv2.fcoln) - v(xdiv2.fdegn2)
-let vtl[4] = v(xdiv2.mtcol) - v(xdiv2.mdeg)
-let vtl[5] = v(xdiv2.stcol) - v(xdiv2.sdeg)
+let vtl = vector(4)
+let vtl[0] = v(xdiv2.fcolp) - v(xdiv2.fdegp)
+let vtl[1] = v(xdiv2.fcoln) - v(xdiv2.fdegn)
+let vtl[2] = v(xdiv2.mtcol) - v(xdiv2.mdeg)
+let vtl[3] = v(xdiv2.stcol) - v(xdiv2.sdeg)
 let vtl_max = vecmax(vtl)
 echo xdiv2_tail_vce_max_v = $&vtl_max
 let x = vce[0]
 let y = vbc[0]
-echo dev xdiv2.xqfp1 CKP $&x $&y
+echo dev xdiv2.xqfp CKP $&x $&y
 let x = vce[1]
 let y = vbc[1]
-echo dev xdiv2.xqfp2 CKP $&x $&y
+echo dev xdiv2.xqfn CKN $&x $&y
 let x = vce[2]
 let y = vbc[2]
-echo dev xdiv2.xqfn1 CKN $&x $&y
+echo dev xdiv2.xqftp BS $&x $&y
 let x = vce[3]
 let y = vbc[3]
-echo dev xdiv2.xqfn2 CKN $&x $&y
+echo dev xdiv2.xqftn BS $&x $&y
 let x = vce[4]
 let y = vbc[4]
-echo dev xdiv2.xqftp1 BS $&x $&y
+echo dev xdiv2.xqmsp QN $&x $&y
 let x = vce[5]
 let y = vbc[5]
-echo dev xdiv2.xqftp2 BS $&x $&y
+echo dev xdiv2.xqmsn QP $&x $&y
 let x = vce[6]
 let y = vbc[6]
-echo dev xdiv2.xqftn1 BS $&x $&y
+echo dev xdiv2.xqmhp IP $&x $&y
 let x = vce[7]
 let y = vbc[7]
-echo dev xdiv2.xqftn2 BS $&x $&y
+echo dev xdiv2.xqmhn IN $&x $&y
 let x = vce[8]
 let y = vbc[8]
-echo dev xdiv2.xqmsp1 QN $&x $&y
+echo dev xdiv2.xqmcp clkp $&x $&y
 let x = vce[9]
 let y = vbc[9]
-echo dev xdiv2.xqmsp2 QN $&x $&y
+echo dev xdiv2.xqmcn clkn $&x $&y
 let x = vce[10]
 let y = vbc[10]
-echo dev xdiv2.xqmsn1 QP $&x $&y
+echo dev xdiv2.xqmt BS $&x $&y
 let x = vce[11]
 let y = vbc[11]
-echo dev xdiv2.xqmsn2 QP $&x $&y
+echo dev xdiv2.xqssp IP $&x $&y
 let x = vce[12]
 let y = vbc[12]
-echo dev xdiv2.xqmhp1 IP $&x $&y
+echo dev xdiv2.xqssn IN $&x $&y
 let x = vce[13]
 let y = vbc[13]
-echo dev xdiv2.xqmhp2 IP $&x $&y
+echo dev xdiv2.xqshp QP $&x $&y
 let x = vce[14]
 let y = vbc[14]
-echo dev xdiv2.xqmhn1 IN $&x $&y
+echo dev xdiv2.xqshn QN $&x $&y
 let x = vce[15]
 let y = vbc[15]
-echo dev xdiv2.xqmhn2 IN $&x $&y
+echo dev xdiv2.xqscp clkn $&x $&y
 let x = vce[16]
 let y = vbc[16]
-echo dev xdiv2.xqmcp1 clkp $&x $&y
+echo dev xdiv2.xqscn clkp $&x $&y
 let x = vce[17]
 let y = vbc[17]
-echo dev xdiv2.xqmcp2 clkp $&x $&y
-let x = vce[18]
-let y = vbc[18]
-echo dev xdiv2.xqmcn1 clkn $&x $&y
-let x = vce[19]
-let y = vbc[19]
-echo dev xdiv2.xqmcn2 clkn $&x $&y
-let x = vce[20]
-let y = vbc[20]
-echo dev xdiv2.xqmt BS $&x $&y
-let x = vce[21]
-let y = vbc[21]
-echo dev xdiv2.xqssp1 IP $&x $&y
-let x = vce[22]
-let y = vbc[22]
-echo dev xdiv2.xqssp2 IP $&x $&y
-let x = vce[23]
-let y = vbc[23]
-echo dev xdiv2.xqssn1 IN $&x $&y
-let x = vce[24]
-let y = vbc[24]
-echo dev xdiv2.xqssn2 IN $&x $&y
-let x = vce[25]
-let y = vbc[25]
-echo dev xdiv2.xqshp1 QP $&x $&y
-let x = vce[26]
-let y = vbc[26]
-echo dev xdiv2.xqshp2 QP $&x $&y
-let x = vce[27]
-let y = vbc[27]
-echo dev xdiv2.xqshn1 QN $&x $&y
-let x = vce[28]
-let y = vbc[28]
-echo dev xdiv2.xqshn2 QN $&x $&y
-let x = vce[29]
-let y = vbc[29]
-echo dev xdiv2.xqscp1 clkn $&x $&y
-let x = vce[30]
-let y = vbc[30]
-echo dev xdiv2.xqscp2 clkn $&x $&y
-let x = vce[31]
-let y = vbc[31]
-echo dev xdiv2.xqscn1 clkp $&x $&y
-let x = vce[32]
-let y = vbc[32]
-echo dev xdiv2.xqscn2 clkp $&x $&y
-let x = vce[33]
-let y = vbc[33]
 echo dev xdiv2.xqst BS $&x $&y
 
 * xdiv2d, div2_dummy
-let vce = vector(18)
-let vbc = vector(18)
+let vce = vector(10)
+let vbc = vector(10)
 let vce[0] = v(vcc) - v(xdiv2d.clkp)
 let vbc[0] = v(d1qp) - v(vcc)
-let vce[1] = v(vcc) - v(xdiv2d.clkp)
-let vbc[1] = v(d1qp) - v(vcc)
-let vce[2] = v(vcc) - v(xdiv2d.clkn)
-let vbc[2] = v(d1qn) - v(vcc)
-let vce[3] = v(vcc) - v(xdiv2d.clkn)
-let vbc[3] = v(d1qn) - v(vcc)
-let vce[4] = v(xdiv2d.fcolp) - v(xdiv2d.fdegp1)
-let vbc[4] = v(bs) - v(xdiv2d.fcolp)
-let vce[5] = v(xdiv2d.fcolp) - v(xdiv2d.fdegp2)
-let vbc[5] = v(bs) - v(xdiv2d.fcolp)
-let vce[6] = v(xdiv2d.fcoln) - v(xdiv2d.fdegn1)
-let vbc[6] = v(bs) - v(xdiv2d.fcoln)
-let vce[7] = v(xdiv2d.fcoln) - v(xdiv2d.fdegn2)
-let vbc[7] = v(bs) - v(xdiv2d.fcoln)
-let vce[8] = v(vcc) - v(xdiv2d.rcol)
-let vbc[8] = v(vcc) - v(vcc)
-let vce[9] = v(xdiv2d.rcol) - v(xdiv2d.rtail)
-let vbc[9] = v(xdiv2d.clkp) - v(xdiv2d.rcol)
-let vce[10] = v(xdiv2d.rcol) - v(xdiv2d.rtail)
-let vbc[10] = v(xdiv2d.clkp) - v(xdiv2d.rcol)
-let vce[11] = v(xdiv2d.rcol) - v(xdiv2d.rtail)
-let vbc[11] = v(xdiv2d.clkp) - v(xdiv2d.rcol)
-let vce[12] = v(xdiv2d.rcol) - v(xdiv2d.rtail)
-let vbc[12] = v(xdiv2d.clkp) - v(xdiv2d.rcol)
-let vce[13] = v(xdiv2d.rcol) - v(xdiv2d.rtail)
-let vbc[13] = v(xdiv2d.clkn) - v(xdiv2d.rcol)
-let vce[14] = v(xdiv2d.rcol) - v(xdiv2d.rtail)
-let vbc[14] = v(xdiv2d.clkn) - v(xdiv2d.rcol)
-let vce[15] = v(xdiv2d.rcol) - v(xdiv2d.rtail)
-let vbc[15] = v(xdiv2d.clkn) - v(xdiv2d.rcol)
-let vce[16] = v(xdiv2d.rcol) - v(xdiv2d.rtail)
-let vbc[16] = v(xdiv2d.clkn) - v(xdiv2d.rcol)
-let vce[17] = v(xdiv2d.rcoll) - v(xdiv2d.rdeg)
-let vbc[17] = v(bs) - v(xdiv2d.rcoll)
+let vce[1] = v(vcc) - v(xdiv2d.clkn)
+let vbc[1] = v(d1qn) - v(vcc)
+let vce[2] = v(xdiv2d.fcolp) - v(xdiv2d.fdegp)
+let vbc[2] = v(bs) - v(xdiv2d.fcolp)
+let vce[3] = v(xdiv2d.fcoln) - v(xdiv2d.fdegn)
+let vbc[3] = v(bs) - v(xdiv2d.fcoln)
+let vce[4] = v(vcc) - v(xdiv2d.rcol)
+let vbc[4] = v(xdiv2d.bcol) - v(vcc)
+let vce[5] = v(xdiv2d.rcol) - v(xdiv2d.rtail)
+let vbc[5] = v(xdiv2d.clkp) - v(xdiv2d.rcol)
+let vce[6] = v(xdiv2d.rcol) - v(xdiv2d.rtail)
+let vbc[6] = v(xdiv2d.clkp) - v(xdiv2d.rcol)
+let vce[7] = v(xdiv2d.rcol) - v(xdiv2d.rtail)
+let vbc[7] = v(xdiv2d.clkn) - v(xdiv2d.rcol)
+let vce[8] = v(xdiv2d.rcol) - v(xdiv2d.rtail)
+let vbc[8] = v(xdiv2d.clkn) - v(xdiv2d.rcol)
+let vce[9] = v(xdiv2d.rcoll) - v(xdiv2d.rdeg)
+let vbc[9] = v(bs) - v(xdiv2d.rcoll)
 let vce_max = vecmax(vce)
 let vce_min = vecmin(vce)
 let vbc_max = vecmax(vbc)
 echo xdiv2d_vce_max_v = $&vce_max
 echo xdiv2d_vce_min_v = $&vce_min
 echo xdiv2d_vbc_max_v = $&vbc_max
-let vtl = vector(5)
-let vtl[0] = v(xdiv2d.fcolp) - v(xdiv2d.fdegp1)
-let vtl[1] = v(xdiv2d.fcolp) - v(xdiv2d.fdegp2)
-let vtl[2] = v(xdiv2d.fcoln) - v(xdiv2d.fdegn1)
-let vtl[3] = v(xdiv2d.fcoln) - v(xdiv2d.fdegn2)
-let vtl[4] = v(xdiv2d.rcoll) - v(xdiv2d.rdeg)
+let vtl = vector(3)
+let vtl[0] = v(xdiv2d.fcolp) - v(xdiv2d.fdegp)
+let vtl[1] = v(xdiv2d.fcoln) - v(xdiv2d.fdegn)
+let vtl[2] = v(xdiv2d.rcoll) - v(xdiv2d.rdeg)
 let vtl_max = vecmax(vtl)
 echo xdiv2d_tail_vce_max_v = $&vtl_max
 let x = vce[0]
 let y = vbc[0]
-echo dev xdiv2d.xqfp1 CKP $&x $&y
+echo dev xdiv2d.xqfp CKP $&x $&y
 let x = vce[1]
 let y = vbc[1]
-echo dev xdiv2d.xqfp2 CKP $&x $&y
+echo dev xdiv2d.xqfn CKN $&x $&y
 let x = vce[2]
 let y = vbc[2]
-echo dev xdiv2d.xqfn1 CKN $&x $&y
+echo dev xdiv2d.xqftp BS $&x $&y
 let x = vce[3]
 let y = vbc[3]
-echo dev xdiv2d.xqfn2 CKN $&x $&y
+echo dev xdiv2d.xqftn BS $&x $&y
 let x = vce[4]
 let y = vbc[4]
-echo dev xdiv2d.xqftp1 BS $&x $&y
+echo dev xdiv2d.xqcol bcol $&x $&y
 let x = vce[5]
 let y = vbc[5]
-echo dev xdiv2d.xqftp2 BS $&x $&y
+echo dev xdiv2d.xqrp1 clkp $&x $&y
 let x = vce[6]
 let y = vbc[6]
-echo dev xdiv2d.xqftn1 BS $&x $&y
+echo dev xdiv2d.xqrp2 clkp $&x $&y
 let x = vce[7]
 let y = vbc[7]
-echo dev xdiv2d.xqftn2 BS $&x $&y
+echo dev xdiv2d.xqrn1 clkn $&x $&y
 let x = vce[8]
 let y = vbc[8]
-echo dev xdiv2d.xqcol VCC $&x $&y
+echo dev xdiv2d.xqrn2 clkn $&x $&y
 let x = vce[9]
 let y = vbc[9]
-echo dev xdiv2d.xqrp1 clkp $&x $&y
-let x = vce[10]
-let y = vbc[10]
-echo dev xdiv2d.xqrp2 clkp $&x $&y
-let x = vce[11]
-let y = vbc[11]
-echo dev xdiv2d.xqrp3 clkp $&x $&y
-let x = vce[12]
-let y = vbc[12]
-echo dev xdiv2d.xqrp4 clkp $&x $&y
-let x = vce[13]
-let y = vbc[13]
-echo dev xdiv2d.xqrn1 clkn $&x $&y
-let x = vce[14]
-let y = vbc[14]
-echo dev xdiv2d.xqrn2 clkn $&x $&y
-let x = vce[15]
-let y = vbc[15]
-echo dev xdiv2d.xqrn3 clkn $&x $&y
-let x = vce[16]
-let y = vbc[16]
-echo dev xdiv2d.xqrn4 clkn $&x $&y
-let x = vce[17]
-let y = vbc[17]
 echo dev xdiv2d.xqrt BS $&x $&y
 
 * xlo1i, lo1_buffer

@@ -3,12 +3,13 @@ div2_mismatch  DIV2 alone, I/Q phase error and swing at 9.6 GHz
 * div2_mismatch.sp  DIV2 I/Q phase error with its macro loads
 * ============================================================================
 * DIV2 runs from a 19.2 GHz source in place of DIV1, with the real bias
-* block and every block it drives in the macro: both mixers with their
-* buffers, DIV3 on I and its dummy on Q, and the chain's wires. The source
-* copies DIV1's output at tt in the spectrum bench, so that DIV1's own
-* mismatch stays out of the figure. EN rises at 0.1 ns, as in the spectrum
-* bench, and BS settles by about 5 ns. The post script reads the phase of I
-* against Q over the last 20 periods of 9.6 GHz.
+* block and every block it drives in the macro: the polyphase filter with
+* both mixers and their buffers behind it, DIV3 on I and its dummy on Q,
+* and the chain's wires. The source copies DIV1's output at tt in the
+* spectrum bench, so that DIV1's own mismatch stays out of the figure. EN
+* rises at 0.1 ns, as in the spectrum bench, and BS settles by about 5 ns.
+* The post script reads the phase of I against Q at the quads and at
+* DIV2's own outputs over the last 20 periods of 9.6 GHz.
 
 .include iref_source.inc
 .param band=0
@@ -54,7 +55,7 @@ xw_ckn      ckn    0      cparasitic c=15f
 * ----------------------------------------------------------------------------
 xdiv2       vcc2   0      bs     ckp    ckn    d2ip   d2in   d2qp   d2qn   div2
 
-* wires to the mixers and DIV3
+* wires to the polyphase filter and DIV3
 xw_d2ip     d2ip   0      cparasitic c=34.5f
 xw_d2in     d2in   0      cparasitic c=34.5f
 xw_d2qp     d2qp   0      cparasitic c=34.5f
@@ -66,9 +67,16 @@ xdiv3d      vcc    0      bs     en     d3en   d3enb  d2qp   d2qn   div3_dummy
 xw_d3p      d3p    0      cparasitic c=22.5f
 xw_d3n      d3n    0      cparasitic c=22.5f
 
+* polyphase filter beside the mixers
+xppf        0      d2ip   d2in   d2qp   d2qn   lip    lin    lqp    lqn    polyphase
+xw_lip      lip    0      cparasitic c=3f
+xw_lin      lin    0      cparasitic c=3f
+xw_lqp      lqp    0      cparasitic c=3f
+xw_lqn      lqn    0      cparasitic c=3f
+
 * mixers, buffers and pins
-xmixi       vcc 0 bt en enb mdb mdbb lup lupb d2ip d2in d3p d3n mip min mixer
-xmixq       vcc 0 bt en enb mdb mdbb lup lupb d2qp d2qn d3p d3n mqp mqn mixer
+xmixi       vcc 0 bt en enb mdb mdbb lup lupb lip lin d3p d3n mip min mixer
+xmixq       vcc 0 bt en enb mdb mdbb lup lupb lqp lqn d3p d3n mqp mqn mixer
 xw_mip      mip    0      cparasitic c=7.5f
 xw_min      min    0      cparasitic c=7.5f
 xw_mqp      mqp    0      cparasitic c=7.5f
@@ -93,7 +101,7 @@ ind3s       xdiv3.slavep  xdiv3.slaven  dc 0 trrandom(2 10p 0 1u 0)
 
 .tran 1p 8n 0 1p
 .control
-save v(d2ip) v(d2in) v(d2qp) v(d2qn) v(ckp) v(ckn) v(lo2_ip) v(lo2_in) v(lo2_qp) v(lo2_qn)
+save v(lip) v(lin) v(lqp) v(lqn) v(d2ip) v(d2in) v(d2qp) v(d2qn) v(ckp) v(ckn) v(lo2_ip) v(lo2_in) v(lo2_qp) v(lo2_qn)
 + i(vcc_div2) i(vcc_source)
 run
 write div2_mismatch.raw

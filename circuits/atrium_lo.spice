@@ -27,7 +27,8 @@ xdiv2d   VCC VSS BS d1qp d1qn div2_dummy
 xlo1i    VCC VSS BS d1ip d1in LO1_IP LO1_IN lo1_buffer
 xlo1q    VCC VSS BS d1qp d1qn LO1_QP LO1_QN lo1_buffer
 
-* div2 to mixers, 150 um, and to div3 or its dummy, 80 um
+* div2 to the polyphase filter at the mixers, 150 um, and to div3 or its
+* dummy, 80 um
 xw_d2ip  d2ip   VSS  cparasitic c=34.5f
 xw_d2in  d2in   VSS  cparasitic c=34.5f
 xw_d2qp  d2qp   VSS  cparasitic c=34.5f
@@ -35,11 +36,20 @@ xw_d2qn  d2qn   VSS  cparasitic c=34.5f
 xdiv3    VCC VSS BS EN D3EN D3ENB d2ip d2in d3p d3n div3
 xdiv3d   VCC VSS BS EN D3EN D3ENB d2qp d2qn div3_dummy
 
+* polyphase filter beside the mixers, 20 um to the quads
+* DIV3 stays on DIV2's own outputs, where the swing is larger and the
+* 4.8 GHz phase does not bear on the quadrature.
+xppf     VSS d2ip d2in d2qp d2qn lip lin lqp lqn polyphase
+xw_lip   lip    VSS  cparasitic c=3f
+xw_lin   lin    VSS  cparasitic c=3f
+xw_lqp   lqp    VSS  cparasitic c=3f
+xw_lqn   lqn    VSS  cparasitic c=3f
+
 * div3 to mixers, 150 um
 xw_d3p   d3p    VSS  cparasitic c=22.5f
 xw_d3n   d3n    VSS  cparasitic c=22.5f
-xmixi    VCC VSS BT EN ENB MDB MDBB LUP LUPB d2ip d2in d3p d3n mip min mixer
-xmixq    VCC VSS BT EN ENB MDB MDBB LUP LUPB d2qp d2qn d3p d3n mqp mqn mixer
+xmixi    VCC VSS BT EN ENB MDB MDBB LUP LUPB lip lin d3p d3n mip min mixer
+xmixq    VCC VSS BT EN ENB MDB MDBB LUP LUPB lqp lqn d3p d3n mqp mqn mixer
 
 * mixer to lo2_buffer, 50 um
 xw_mip   mip    VSS  cparasitic c=7.5f

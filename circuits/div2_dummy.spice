@@ -8,29 +8,23 @@
 * Clock level shift, as in div2
 * ----------------------------------------------------------------------------
 * followers
-xqfp1    VCC      CKP      clkp     VSS   npn13G2 Nx=1 selft={hbt_selft}          $ 0.5 mA each, as div2
-xqfp2    VCC      CKP      clkp     VSS   npn13G2 Nx=1 selft={hbt_selft}
-xqfn1    VCC      CKN      clkn     VSS   npn13G2 Nx=1 selft={hbt_selft}
-xqfn2    VCC      CKN      clkn     VSS   npn13G2 Nx=1 selft={hbt_selft}
+xqfp     VCC      CKP      clkp     VSS   npn13G2 Nx=1 selft={hbt_selft}          $ 0.5 mA, as div2
+xqfn     VCC      CKN      clkn     VSS   npn13G2 Nx=1 selft={hbt_selft}
 
 * tail drop, as div2
-xrfp     clkp     fcolp    VSS      rsil w=0.5u l=87u
-xrfn     clkn     fcoln    VSS      rsil w=0.5u l=87u
+xrfp     clkp     fcolp    VSS      rsil w=0.5u l=175u
+xrfn     clkn     fcoln    VSS      rsil w=0.5u l=175u
 
-* follower tails, 2 units a side
-xqftp1   fcolp    BS       fdegp1   VSS   npn13G2 Nx=1 selft={hbt_selft}
-xrftp1   fdegp1   VSS      VSS      rppd w=1u l=1u
-xqftp2   fcolp    BS       fdegp2   VSS   npn13G2 Nx=1 selft={hbt_selft}
-xrftp2   fdegp2   VSS      VSS      rppd w=1u l=1u
-xqftn1   fcoln    BS       fdegn1   VSS   npn13G2 Nx=1 selft={hbt_selft}
-xrftn1   fdegn1   VSS      VSS      rppd w=1u l=1u
-xqftn2   fcoln    BS       fdegn2   VSS   npn13G2 Nx=1 selft={hbt_selft}
-xrftn2   fdegn2   VSS      VSS      rppd w=1u l=1u
+* follower tails, 1 unit each
+xqftp    fcolp    BS       fdegp    VSS   npn13G2 Nx=1 selft={hbt_selft}
+xrftp    fdegp    VSS      VSS      rppd w=1u l=1u
+xqftn    fcoln    BS       fdegn    VSS   npn13G2 Nx=1 selft={hbt_selft}
+xrftn    fdegn    VSS      VSS      rppd w=1u l=1u
 
 * ----------------------------------------------------------------------------
 * Clock pair copy
 * ----------------------------------------------------------------------------
-* Each follower drives four instances, as it does in div2, but all eight
+* Each follower drives two instances, as it does in div2, but all four
 * share one tail of half the current of div2's two clock pairs. That holds
 * the systematic LO1 I/Q error under 0.5 degree for 2 mA less.
 
@@ -44,12 +38,8 @@ xrbcol   VCC      bcol     VSS      rppd w=1u l=1u
 * clock pair instances
 xqrp1    rcol     clkp     rtail    VSS   npn13G2 Nx=1 selft={hbt_selft}
 xqrp2    rcol     clkp     rtail    VSS   npn13G2 Nx=1 selft={hbt_selft}
-xqrp3    rcol     clkp     rtail    VSS   npn13G2 Nx=1 selft={hbt_selft}
-xqrp4    rcol     clkp     rtail    VSS   npn13G2 Nx=1 selft={hbt_selft}
 xqrn1    rcol     clkn     rtail    VSS   npn13G2 Nx=1 selft={hbt_selft}
 xqrn2    rcol     clkn     rtail    VSS   npn13G2 Nx=1 selft={hbt_selft}
-xqrn3    rcol     clkn     rtail    VSS   npn13G2 Nx=1 selft={hbt_selft}
-xqrn4    rcol     clkn     rtail    VSS   npn13G2 Nx=1 selft={hbt_selft}
 
 * 198 ohm of rsil takes 0.4 V off the tail's Vce
 xrrc     rtail    rcoll    VSS      rsil w=1u l=27u
@@ -66,9 +56,9 @@ xrrt     rdeg     VSS      VSS      rppd w=1u l=1u m=4
 * 74 kohm for each off collector on the node, so that 10 nA of leakage
 * per collector moves the node by under 1 mV. While running, each one
 * carries part of its tail current, so the VCC current is unchanged.
-xblcp    VCC      clkp     VSS      rppd w=0.5u l=72u           $ 37 kohm, two tails
-xblcn    VCC      clkn     VSS      rppd w=0.5u l=72u
-xblrc    VCC      rcol     VSS      rppd w=0.5u l=18u           $ 9.4 kohm, eight clock devices, 98 uA running
+xblcp    VCC      clkp     VSS      rppd w=0.5u l=144u          $ 74 kohm, one tail
+xblcn    VCC      clkn     VSS      rppd w=0.5u l=144u
+xblrc    VCC      rcol     VSS      rppd w=0.5u l=36u           $ 18.5 kohm, four clock devices, 50 uA running
 xblrt    VCC      rtail    VSS      rppd w=0.5u l=144u          $ 74 kohm
 
 .ends div2_dummy

@@ -213,6 +213,95 @@ and needs a bias node that the blocks do not have yet. The whole-macro
 wake-up runs at ss_cold, where these tails sit lowest, show the chain
 running (wakeup bench).
 
+3.6 DIV2 quadrature and the polyphase filter
+--------------------------------------------
+
+The div2_mismatch bench runs DIV2 alone with its macro loads, from a source
+that copies DIV1's output at tt (756 mVpp with its third harmonic). Over 30
+fixed-seed samples at tt the present DIV2 read a mean I/Q error at the
+quads of -0.22 degree with a sigma of 1.23, so mean and three sigma reached
+-3.92 degrees against a budget of 2.4, and it drew 5.86 mA against 5.0 mA.
+
+One instance at a time was made 10% larger in area, one kit sigma, without
+other mismatch. The phase moved by 0.36 degree for a follower, 0.20 for a
+clock-pair device, 0.19 for a hold-pair device, 0.11 for a follower tail,
+and 0.04 or less at one kit sigma for the sense pairs, the resistors, the
+latch tails and the quads. Summed over the instances that gives a sigma of
+1.10 degrees: followers 48% of the variance, clock pairs 27%, hold pairs
+23%. With four instances a side in every pair the follower and clock-pair
+figures fell to about 0.4 of their values, but the hold pair's only to
+0.75, because its share comes from its capacitance on the outputs rather
+than its offset. That design estimates to 2.4 degrees, and its extra
+capacitance took DIV2's swing from 694 to 628 mVpp and LO2 down 1.8%, at
+the same 5.9 mA. One follower tail a side meets the current, but the
+slower clock edge raised the clock-pair figure from 0.20 to 0.32 degree.
+
+A one-stage RC polyphase filter between DIV2 and the quads nulls the
+reversed sequence at 9.6 GHz, which carries both the phase and the
+amplitude error of its inputs, and needs only its own R*C for the null. A
+follower made 10% larger moved DIV2's outputs by 0.77 degree and the quads
+by 0.002. Its cost is drive: it loads DIV2, and its outputs load on the
+quad bases. R of 600 ohm gave the quads the most drive (450, 600 and 800
+ohm gave LO2 671, 674 and 672 mVpp at tt in the upper band). With the
+filter setting the quadrature, DIV2's pairs went back to single devices,
+which gave back 0.7% of LO2, and its followers to one tail unit a side
+(0.5 mA each), which brings DIV2 to 4.9 mA. div2_dummy follows the input
+stage. DIV3 and its dummy stay on DIV2's own outputs.
+
+Over the same 30 seeds the quads now read a mean of 0.07 degree with a
+sigma of 0.42, 1.33 degrees at mean and three sigma, and all 30 samples
+converged; DIV2's own outputs ahead of the filter read a sigma of 1.94.
+At the LO2 pins, with the mixers' and buffers' mismatch, the sigma fell
+from 1.51 to 0.91 degrees. Most of what remains comes from the quads
+themselves: one quad device made 10% larger moves the phase at the quad
+bases by 0.18 degree, against none before, because the filter drives them
+from a higher impedance than DIV2 did. The spectrum bench reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and band
+     - LO2 before (mVpp)
+     - LO2 after (mVpp)
+     - quadrature before (deg)
+     - quadrature after (deg)
+     - image before (dBc)
+     - image after (dBc)
+   * - tt, lower
+     - 691.5
+     - 685.4
+     - 0.01
+     - 0.01
+     - not read
+     - not read
+   * - tt, upper
+     - 678.3
+     - 674.3
+     - 3.78
+     - -2.09
+     - -23.95
+     - -24.21
+   * - ss, upper
+     - 404.6
+     - 408.1
+     - 1.20
+     - -0.41
+     - -22.99
+     - -22.53
+   * - ff, upper
+     - 792.2
+     - 781.5
+     - 1.58
+     - -2.34
+     - -22.80
+     - -23.46
+
+LO2 rises 0.9% at ss in the upper band, the row's lowest point, and falls
+0.6 to 1.3% elsewhere. The filter also changes the third LO harmonic at
+the quads, which moved the upper band's systematic quadrature from +3.8 to
+-2.1 degrees at tt. LO1's systematic I/Q error stays under 0.2 degree with
+the new dummy.
+
 4 Mixer and buffers
 ===================
 

@@ -76,3 +76,33 @@ def test_image_and_start_times():
     assert found["lo2_image_dbc"] == pytest.approx(20 * np.log10(0.03 / 0.3), abs=0.1)
     assert found["start_div1_ns"] == pytest.approx(5.0, abs=0.2)
     assert found["iref_run_v"] == pytest.approx(1.8)
+
+
+def div2_plot(quad_lag=92.0, latch_lag=95.0, icc=-4.9e-3):
+    """DIV2 bench waveforms: the quads' and the latches' Q lagging I by the given angles."""
+    t = np.arange(0, 8e-9 + STEP / 2, STEP)
+    plot = raw.Plot("synthetic", "Transient Analysis", "real")
+    vectors = {"time": t, "i(vcc_div2)": np.full_like(t, icc)}
+
+    def pair(name, amplitude, lag, frequency=9.6e9):
+        signal = amplitude * np.cos(2 * np.pi * frequency * t - np.radians(lag))
+        vectors[f"v({name}p)"] = 3.1 + signal / 2
+        vectors[f"v({name}n)"] = 3.1 - signal / 2
+
+    pair("li", 0.55, 0)
+    pair("lq", 0.55, quad_lag)
+    pair("d2i", 0.57, 0)
+    pair("d2q", 0.57, latch_lag)
+    pair("lo2_i", 0.68, 0)
+    pair("lo2_q", 0.68, 90)
+    plot.vectors = vectors
+    return plot
+
+
+def test_div2_mismatch_reads_quads_and_latches():
+    found = figures.div2_mismatch(div2_plot(), band=0)
+    assert found["div2_quad_error_deg"] == pytest.approx(2.0, abs=0.01)
+    assert found["latch_quad_error_deg"] == pytest.approx(5.0, abs=0.01)
+    assert found["div2_swing_mvpp"] == pytest.approx(1100, rel=0.01)
+    assert found["lo2_quad_error_deg"] == pytest.approx(0.0, abs=0.01)
+    assert found["icc_div2_ma"] == pytest.approx(4.9)

@@ -1,6 +1,6 @@
 # ATRIUM-LO
 
-ATRIUM-LO is a local-oscillator hard macro for IHP SG13G2 microwave radios. One 38.4 GHz VCO gives LO1 at 19.2 GHz and LO2 at 9.6 or 14.4 GHz, both in quadrature. The two LO2 bands come from division and mixing, so the VCO tank is never switched: DIV1 halves the VCO for LO1, DIV2 gives 9.6 GHz I/Q, DIV3 gives 4.8 GHz, and a matched pair of Gilbert mixers adds 9.6 and 4.8 GHz for the upper band or passes 9.6 GHz single-balanced for the lower band. A SystemVerilog sequencer wakes the macro from power-down and orders band changes.
+ATRIUM-LO is a local-oscillator hard macro for IHP SG13G2 microwave radios. One 38.4 GHz VCO gives LO1 at 19.2 GHz and LO2 at 9.6 or 14.4 GHz, both in quadrature. The two LO2 bands come from division and mixing, so the VCO tank is never switched: DIV1 halves the VCO for LO1, DIV2 gives 9.6 GHz I/Q through an RC polyphase filter, DIV3 gives 4.8 GHz, and a matched pair of Gilbert mixers adds 9.6 and 4.8 GHz for the upper band or passes 9.6 GHz single-balanced for the lower band. A SystemVerilog sequencer wakes the macro from power-down and orders band changes.
 
 ```
  VTUNE COARSE[1:0]
@@ -10,9 +10,9 @@ ATRIUM-LO is a local-oscillator hard macro for IHP SG13G2 microwave radios. One 
  | vco_tank     |       +----------+     +------+  |         +--------------+
  +--------------+                                | 19.2G I
                                                  v
-                                             +------+ 9.6G I, Q (switching quads)
-                                             | div2 |--------------------+
-                                             +------+                    v
+                                             +------+ 9.6G I, Q +---------+ (switching quads)
+                                             | div2 |---------->|polyphase|--+
+                                             +------+           +---------+  v
                                                  | 9.6G I          +-----------+ RC  +--------------+
                                                  v                 | mixer I   |---->| lo2_buffer x2|--> LO2_I, LO2_Q
                                              +------+ 4.8G I (Gm)  | mixer Q   |     +--------------+
