@@ -104,6 +104,30 @@ def spectrum_plot(third, fifth):
     return plot
 
 
+# ----------------------------------------------------------------------------
+# DIV2 mismatch bench
+# ----------------------------------------------------------------------------
+def div2_plot(quad_lag=92.0, latch_lag=95.0, icc=-4.9e-3):
+    """DIV2 bench waveforms: the quads' and the latches' Q lagging I by the given angles."""
+    t = np.arange(0, 8e-9 + STEP / 2, STEP)
+    plot = raw.Plot("synthetic", "Transient Analysis", "real")
+    vectors = {"time": t, "i(vcc_div2)": np.full_like(t, icc)}
+
+    def pair(name, amplitude, lag, frequency=9.6e9):
+        signal = amplitude * np.cos(2 * np.pi * frequency * t - np.radians(lag))
+        vectors[f"v({name}p)"] = 3.1 + signal / 2
+        vectors[f"v({name}n)"] = 3.1 - signal / 2
+
+    pair("li", 0.55, 0)
+    pair("lq", 0.55, quad_lag)
+    pair("d2i", 0.57, 0)
+    pair("d2q", 0.57, latch_lag)
+    pair("lo2_i", 0.68, 0)
+    pair("lo2_q", 0.68, 90)
+    plot.vectors = vectors
+    return plot
+
+
 def test_spectrum_prints_drive_harmonics_and_their_bound():
     found = figures.spectrum(spectrum_plot(third=0.006, fifth=0.0005), band=1)
     assert found["div3_h3"] == pytest.approx(0.006, rel=0.01)
@@ -111,3 +135,12 @@ def test_spectrum_prints_drive_harmonics_and_their_bound():
     assert found["div3_systematic_rad"] == pytest.approx(2 * 0.006 / 3 + 2 * 0.0005, rel=0.01)
     assert found["quad_error_deg"] == pytest.approx(0, abs=0.05)
     assert found["image_dbc"] == pytest.approx(20 * np.log10(0.01 / 0.3), abs=0.1)
+
+
+def test_div2_mismatch_reads_quads_and_latches():
+    found = figures.div2_mismatch(div2_plot(), band=0)
+    assert found["div2_quad_error_deg"] == pytest.approx(2.0, abs=0.01)
+    assert found["latch_quad_error_deg"] == pytest.approx(5.0, abs=0.01)
+    assert found["div2_swing_mvpp"] == pytest.approx(1100, rel=0.01)
+    assert found["lo2_quad_error_deg"] == pytest.approx(0.0, abs=0.01)
+    assert found["icc_div2_ma"] == pytest.approx(4.9)
