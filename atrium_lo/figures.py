@@ -17,9 +17,9 @@ import numpy as np
 
 from atrium_lo import measure, raw
 
-# The wakeup bench powers the macro up in power-down and releases PD at
-# 20 ns with a 100 ps edge, once the IREF pin has settled.
-RELEASE = 20e-9
+# The wakeup bench powers the macro up in power-down, precharges the IREF
+# pin, and releases PD at 5 ns with a 100 ps edge.
+RELEASE = 5e-9
 RELEASE_MID = RELEASE + 50e-12
 F_VCO_NOMINAL = 38.4e9
 RATIO_TOLERANCE = 0.005
@@ -129,7 +129,7 @@ def wakeup(plot, band, lv_pairs=()):
     # IREF pin, in power-down and running
     t = plot["time"].real
     iref = plot["v(iref)"].real
-    figures["iref_pd_v"] = iref[(t > RELEASE - 3e-9) & (t < RELEASE)].mean()
+    figures["iref_pd_v"] = iref[(t > RELEASE - 1e-9) & (t < RELEASE)].mean()
     figures["iref_run_v"] = iref[(t >= final_start) & (t <= final_stop)].mean()
 
     # LO2 image at the pins, upper band

@@ -27,6 +27,20 @@ CODES = (0, 1, 2, 3)
 START_CODE = 1
 NEAR_VTUNE = 0.1
 
+# Where each locked corner's search starts: the code and VTUNE found in the
+# sign-off run at 342304a, with the settled slope there (GHz per volt, from
+# its last two readings at that code). A first long run at that setting
+# reads the settled frequency at once; where the design has moved it, a step
+# along the slope follows, then the search of old. A corner not listed
+# starts from START_CODE and VTUNE_START.
+START = {
+    "tt": (1, 0.5236, -5.0e9),
+    "ss": (1, 0.2759, -2.7e9),
+    "ss_cold": (1, 0.3759, -4.6e9),
+    "ff": (3, 0.7283, -1.75e9),
+}
+PRIOR_SPAN = 0.2
+
 # Tune runs power up in the running state, kicked while the bias rises, so
 # only the VCO's start-up and thermal settling come before the frequency,
 # which is read late.
@@ -48,9 +62,13 @@ TUNE_KICK_LENGTH = 3e-9
 
 # Every run powers up from zero (uic): the kit's HBT self-heating network
 # lets no operating point converge at ff with the devices off or cold.
-# 100 uA alone takes some 15 ns to charge the IREF pin, which the whole run
-# leaves it in power-down. The tune runs start it at about its running
-# level instead, so that the bias comes up at once.
+# 100 uA alone takes some 15 ns to charge the IREF pin (0.68 pF) to its
+# power-down level, which in use it reached long before a release. The
+# whole run adds 1 mA for 0.8 ns once VCC is up, which brings the pin
+# within 25 mV of that level by the release at 5 ns (bias block alone at
+# tt, ss and ss_cold: +14, +25 and -18 mV); the source's clamp still holds
+# it below 2.3 V. The tune runs start it at about its running level
+# instead, so that the bias comes up at once.
 POWER_UP = """vcc_source   vcc    0      pwl(0 0 1n {vdd})
 vddl_source  vddl   0      pwl(0 0 1n {vddl})"""
 IREF_RUNNING = ".ic v(iref)=1.8"
@@ -133,6 +151,10 @@ class Tuner:
         self.readings = {}
         self.longs = []
 
+    def is_long(self, code, vtune):
+        """Whether a long run was made at this setting."""
+        return any(run[0] == code and round(run[1], 4) == round(vtune, 4) for run in self.longs)
+
     @property
     def offset(self):
         """Thermal offset of the latest long run."""
@@ -194,17 +216,34 @@ class Tuner:
               f"{' (long run)' if long else ''}", file=sys.stderr)
 
 
-def tune(tuner):
-    """Search with short runs, then confirm the setting with a long run. Its
+def start_of(corner):
+    """Start code and prior (code, VTUNE, slope) of a corner's search."""
+    if corner in START:
+        return START[corner][0], START[corner]
+    return START_CODE, None
+
+
+def prior_shape(prior):
+    """A straight curve through the start setting along its slope."""
+    _, vtune, slope = prior
+    return [(vtune + step, TARGET_HZ + slope * step)
+            for step in (-PRIOR_SPAN, 0.0, PRIOR_SPAN)]
+
+
+def tune(tuner, corner=None):
+    """Search with short runs, then confirm the setting with a long run,
+    unless the setting found was itself a long run. Its
     renewed offset corrects the readings already made at that code, and the
     search goes on from them if the target is then missed: the offset moves
     strongly with VTUNE (at ss from 70 MHz at 0.6 V to 5 MHz at 0.28 V)."""
-    code, vtune, hertz, _ = search(tuner)
+    first, prior = start_of(corner)
+    code, vtune, hertz, _ = search(tuner, first, prior)
     for _ in range(CONFIRM_RUNS):
-        hertz = tuner.settled(code, vtune)
+        if not tuner.is_long(code, vtune):
+            hertz = tuner.settled(code, vtune)
         if abs(hertz / TARGET_HZ - 1) < TOLERANCE:
             break
-        code, vtune, hertz, _ = search(tuner, code)
+        code, vtune, hertz, _ = search(tuner, code, prior)
     return code, vtune, hertz, tuner.count
 
 
@@ -257,11 +296,13 @@ def neighbour_shape(tuner, code):
     return best if len(best) >= 3 else None
 
 
-def search(tuner, code=START_CODE):
+def search(tuner, code=START_CODE, prior=None):
     """Coarse code and VTUNE at which the VCO runs at the target. A code with
     three readings of its own takes secant and inverse quadratic steps; one
     with fewer takes its neighbour's curve moved through its latest reading,
-    until its last two readings lie close. When the solution lies outside
+    until its last two readings lie close; a prior (code, VTUNE, slope)
+    gives its code a first reading at that VTUNE and a straight curve in
+    place of a neighbour's. When the solution lies outside
     the middle 80% of VTUNE, the neighbouring code toward it takes over:
     more coarse capacitance lowers the frequency."""
     visited = set()
@@ -269,6 +310,10 @@ def search(tuner, code=START_CODE):
         visited.add(code)
         points = tuner.points(code)
         shape = neighbour_shape(tuner, code) if len(points) < 3 else None
+        if prior and prior[0] == code and len(points) < 3 and not shape:
+            shape = prior_shape(prior)
+            if not points:
+                points = [(prior[1], tuner.frequency(code, prior[1]))]
         if shape and not points:
             points = [(shape[-1][0], tuner.frequency(code, shape[-1][0]))]
         elif not shape and len(points) < 2:
@@ -317,6 +362,7 @@ def wake_deck(header, netlist, params, top, code, vtune, stress):
 * supplies and reference
 {POWER_UP}
 xiref        iref   iref_source
+ipre         0      iref   pwl(0 0 1n 0 1.05n 1m 1.85n 1m 1.9n 0)
 
 * logic pins through 1 kohm and 20 fF, with 100 ps edges
 vtune_source vtsrc  0      {vtune:.5f}
@@ -325,7 +371,8 @@ vcoarse0     c0src  0      {"{vddl}" if code & 1 else 0}
 vcoarse1     c1src  0      {"{vddl}" if code & 2 else 0}
 rcoarse0     c0src  coarse0 1k
 rcoarse1     c1src  coarse1 1k
-vclk         clksrc 0      pulse(0 {{vddl}} 2n 100p 100p 4.9n 10n)
+* CLK low at the release, its first rise 1.95 ns after the release's midpoint
+vclk         clksrc 0      pulse(0 {{vddl}} 7n 100p 100p 4.9n 10n)
 vrst         rstsrc 0      {{vddl}}
 vpd          pdsrc  0      pwl(0 {{vddl}} {RELEASE:.4g} {{vddl}} {RELEASE + 100e-12:.4g} 0)
 vband        bandsrc 0     {{vddl*band}}
@@ -401,7 +448,7 @@ def wake(folder, header, netlist, band, params, seed):
     """Tune search, then the whole macro; returns the printed figures."""
     results = {}
     tuner = Tuner(folder, header, netlist, params, seed)
-    code, vtune, hertz, runs = tune(tuner)
+    code, vtune, hertz, runs = tune(tuner, os.environ.get("SIGNOFF_CORNER"))
     results.update(code=code, vtune_v=vtune, vtune_pct=vtune / VTUNE_FULL * 100,
                    f_tune_ghz=hertz / 1e9, tune_runs=runs,
                    tune_thermal_offset_mhz=tuner.offset / 1e6)
