@@ -46,8 +46,20 @@ noise:
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, each into its own log, which is
+# printed once all have finished; DIV1's short run then takes cores that the
+# macro's long wake-up runs leave idle toward their end.
 signoff: rtl layout
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build/logs; \
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    ( signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.rc ) & \
+	done; wait; \
+	status=0; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    cat build/logs/$$name.log; \
+	    [ "$$(cat build/logs/$$name.rc 2>/dev/null)" = 0 ] || status=1; \
+	done; exit $$status
 
 check: test signoff
 

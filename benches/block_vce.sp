@@ -497,9 +497,9 @@ echo dev xlo1q.xtail BS $&x $&y
 * xlo2i, lo2_buffer
 let vce = vector(3)
 let vbc = vector(3)
-let vce[0] = v(lo2in) - v(xlo2i.emit)
+let vce[0] = v(lo2in) - v(xlo2i.emitp)
 let vbc[0] = v(xlo2i.basep) - v(lo2in)
-let vce[1] = v(lo2ip) - v(xlo2i.emit)
+let vce[1] = v(lo2ip) - v(xlo2i.emitn)
 let vbc[1] = v(xlo2i.basen) - v(lo2ip)
 let vce[2] = v(xlo2i.tail) - v(xlo2i.degen)
 let vbc[2] = v(bs) - v(xlo2i.tail)
@@ -526,9 +526,9 @@ echo dev xlo2i.xtail BS $&x $&y
 * xlo2q, lo2_buffer
 let vce = vector(3)
 let vbc = vector(3)
-let vce[0] = v(lo2qn) - v(xlo2q.emit)
+let vce[0] = v(lo2qn) - v(xlo2q.emitp)
 let vbc[0] = v(xlo2q.basep) - v(lo2qn)
-let vce[1] = v(lo2qp) - v(xlo2q.emit)
+let vce[1] = v(lo2qp) - v(xlo2q.emitn)
 let vbc[1] = v(xlo2q.basen) - v(lo2qp)
 let vce[2] = v(xlo2q.tail) - v(xlo2q.degen)
 let vbc[2] = v(bs) - v(xlo2q.tail)

@@ -302,6 +302,76 @@ the quads, which moved the upper band's systematic quadrature from +3.8 to
 -2.1 degrees at tt. LO1's systematic I/Q error stays under 0.2 degree with
 the new dummy.
 
+3.7 DIV3's drive harmonics and the tuned output stage
+-----------------------------------------------------
+
+4.2 traced the upper band's systematic quadrature error to the third
+harmonic of the 4.8 GHz drive at the transconductor bases. The error it
+can set is at most 2·h3/3 + 2·h5 radians, which must stay under 0.0087 rad
+(0.5 degree) at every corner. DIV3's two RC sections left h3 near 0.10 at
+tt. A 14.4 GHz trap was weighed and not built: one small enough to track
+the corners lifts the fifth harmonic. DIV3 now drives the mixers through a
+linear stage tuned to 4.8 GHz behind its RC sections: a degenerated
+npn13G2 pair (190 ohm a side, one emitter each) with an LC load of a
+1.6 nH inductor_q (Q 10), 630 fF of cap_cmim and 3.2 kohm of rppd across
+it, which gives a loaded Q of about 6.7 at 4.86 GHz. Its resistor tail is
+gated by D3EN and EN through thick-oxide switches, and clamps hold its
+nodes in every off state. It draws 1.55 mA at tt.
+
+The bias line BS comes up 4 to 5 ns after EN in the spectrum bench, and the
+tuned stage then takes about 2 ns to settle, so the bench runs 10 ns: at
+8 ns its FFT window still held DIV3's start at ss and read 0.010 rad where
+the settled output gives 0.0032.
+
+With DIV2's polyphase filter (3.6) in place as well, the spectrum bench
+without mismatch (signoff sim at each corner, schematic, commit 9187f04)
+reads in the upper band:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - h3
+     - h5
+     - 2·h3/3 + 2·h5 (rad)
+     - quadrature (deg)
+     - image at the pins (dBc)
+     - LO2 (mVpp)
+   * - tt
+     - 0.0051
+     - 0.00042
+     - 0.0042
+     - 0.72
+     - -22.72
+     - 758.8
+   * - ss
+     - 0.0034
+     - 0.00035
+     - 0.0030
+     - 0.10
+     - -23.41
+     - 463.8
+   * - ff
+     - 0.0090
+     - 0.00092
+     - 0.0078
+     - -0.20
+     - -22.76
+     - 848.8
+   * - ss_cold
+     - 0.0047
+     - 0.00033
+     - 0.0038
+     - -0.05
+     - -25.34
+     - 749.5
+
+The bound holds at every corner, largest at ff (0.0078 rad, 0.45 degree).
+In the lower band DIV3 is off and there is no 4.8 GHz drive; the systematic
+error there is the nominal quad_error_deg that the bench prints in both
+bands. LO2 at ss in the upper band reads 464 mVpp on this bench, against
+408 mVpp with the polyphase filter alone (3.6).
+
 4 Mixer and buffers
 ===================
 
@@ -1230,3 +1300,48 @@ under quad_error. The analog power-down current reaches 1.30 uA at ss,
 is judged at ff and 85 C alone; it is listed in signoff/pending
 (pd_current_crossed) until the sequencer's gates are in the powerdown
 bench and the whole figure is known.
+
+After DIV3's tuned output stage (3.7) and DIV2's polyphase filter (3.6)
+went into the macro, the spectrum bench was run again at the five
+crossings, in the upper band, without mismatch (signoff sim with
+signoff/crossed/atrium_lo_crossed.toml, schematic, commit 9187f04). The
+lower band and the other benches were not run again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - 2·h3/3 + 2·h5 (rad)
+     - quadrature (deg)
+     - lo2_image (dBc)
+     - LO2 (mVpp)
+   * - ss, 3.6 V, -40 C
+     - 0.0040
+     - -0.06
+     - -25.1
+     - 810.7
+   * - ff, 3.0 V, 85 C
+     - 0.0062
+     - -0.50
+     - -22.0
+     - 655.9
+   * - ff, 3.6 V, 85 C
+     - 0.0064
+     - -0.64
+     - -21.5
+     - 686.8
+   * - MOS ff, passives and HBTs wcs
+     - 0.0035
+     - -0.07
+     - -24.6
+     - 643.8
+   * - MOS ss, passives and HBTs bcs
+     - 0.0069
+     - -0.45
+     - -21.8
+     - 754.0
+
+The drive harmonics' bound stays under 0.0087 rad and the image under
+-20 dBc at every crossing, so the upper band's systematic error, the first
+of the two findings above, is mended there as at the locked corners; the
+image's margin is smallest with fast HBTs (1.5 dB at ff, 3.6 V and 85 C).

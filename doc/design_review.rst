@@ -34,7 +34,7 @@ covers the finding, and says where that run has not been made yet.
      - Upper band, tt: DIV3's clock pairs load DIV2 I alone, moving its edges by about 1.3 ps, 4.6 degrees at 9.6 GHz.
      - blocker
      - div3_dummy on DIV2 Q, biased and gated as DIV3, and a copied route.
-     - quad_error in both bands, and the systematic error printed by the spectrum bench without mismatch: 0.02 degree in the lower band and 3.7 degrees in the upper band at tt, where S1 holds.
+     - quad_error in both bands, and the systematic error printed by the spectrum bench without mismatch: 0.02 degree in the lower band and 3.7 degrees in the upper band at tt, where S1 held, and -0.20 to 0.72 degree in the upper band over the four corners with DIV3's tuned stage (design notes 3.7).
    * - R4
      - ss with loaded Q 4: the LC centre falls to 13.7 GHz and the RC corner to 5.7 GHz, and a CML latch output carries a third harmonic of 0.26. Total -20.0 dBc.
      - major
@@ -44,7 +44,7 @@ covers the finding, and says where that run has not been made yet.
      - One large clock pair in DIV2 gives 0.74 degree of sigma alone, and a 30-sample estimate of sigma spreads 13%, so about 30% of seed sets fail.
      - major
      - Matched devices are four separate instances, DIV2's clock is at least 600 mVpp, rppd in the RC sections is at least 20 um2.
-     - quad_error, 30 samples, both bands. DIV2's own 30-sample run is not made yet.
+     - quad_error, 30 samples, both bands, and the div2_mismatch bench's 30 fixed-seed samples at tt (design notes 3.6): DIV2's error at the quads is 1.33 degrees at mean and three sigma behind the RC polyphase filter, against 3.92 before. The filter nulls the pairs' mismatch, so DIV2's pairs went back to single devices, a departure from the four-instance fix that this 30-sample run stands for; no row reads the bench yet, and it was run outside the sign-off configuration.
    * - R6
      - A BAND edge in the 20 ns before READY's edge lets READY rise over an LO2 that is changing band.
      - major
@@ -99,8 +99,8 @@ in the same form.
    * - S1
      - Upper band, tt, third harmonic 0.07 at the transconductors: the quads' third harmonic mixes with it onto 14.4 GHz with opposite signs in I and Q, giving up to 2.7 degrees of systematic quadrature error, depending on DIV3's delay.
      - major
-     - Held: the spectrum bench reads 3.7 degrees of systematic error in the upper band at tt and 0.02 degree in the lower band. The third harmonic at the transconductors must fall by an order of magnitude, which is not done yet.
-     - quad_error, open in signoff/pending, and the systematic error printed by the spectrum bench in both bands.
+     - Held: the spectrum bench read 3.7 degrees of systematic error in the upper band at tt and 0.02 degree in the lower band. DIV3 now drives the mixers through a linear stage tuned to 4.8 GHz behind its RC sections (design notes 3.7), which brings h3 at the transconductor bases to 0.0034 to 0.0090.
+     - The spectrum bench without mismatch at tt, ss, ff and ss_cold, schematic, commit 9187f04: 2·h3/3 + 2·h5 of 0.0030 to 0.0078 rad and a quadrature error of -0.20 to 0.72 degree in the upper band (design notes 3.7); quad_error with 30 samples in both bands in the sign-off run.
    * - S2
      - No bench changes band on the running transistor circuit, so a late DIV3 start or a wrong READY goes unseen.
      - major
@@ -176,6 +176,11 @@ sign-off configuration unless a row says otherwise.
      - major
      - The cause found from each block's swing at ss and mended there (design notes).
      - function_corners, with each block's swing printed by the wakeup bench.
+   * - M1
+     - Upper band, tt, no mismatch: the drive's fifth harmonic mixes with the quads' fundamental onto 14.4 GHz, up to 2·h5 rad, and a 14.4 GHz trap small enough to hold h3 at ss and ff lifts h5 to 0.04 to 0.11.
+     - blocker
+     - 2·h3/3 + 2·h5 under 0.0087 rad at every corner, from a linear stage tuned to 4.8 GHz with a loaded Q of about 6.7 behind DIV3's two RC sections; no trap (design notes 3.7).
+     - h3, h5 and 2·h3/3 + 2·h5 printed by the spectrum bench at every corner in the upper band, where DIV3 runs: 0.0030 to 0.0078 rad (schematic, commit 9187f04, design notes 3.7). In the lower band DIV3 is off and the bench prints the nominal quadrature error.
    * - M2
      - The CPU table added up to about 530 CPU-minutes, so CI needs eight cores, and the band-change run fed no row.
      - blocker on small machines
@@ -186,6 +191,11 @@ sign-off configuration unless a row says otherwise.
      - major
      - The vce_max rule is checked over 3.0 to 3.6 V and -40 to 85 C, and the reference diodes get a collector drop.
      - The operating_point bench at the four corners and at 3.6 V and 85 C, recorded in the design notes (3.5); the low end of the window at 3.0 V and -40 C is not met.
+   * - M4
+     - A lower-band loaded Q of 5 needs a band switch of about 13 ohm, whose off capacitance brings cap_cmim from 89% to about 80% of the upper-band node.
+     - major
+     - The switch is 102 um wide (13.9 ohm at tt), its 33 fF of off capacitance is taken out of the upper-band cap_cmim, which stays at about 81% of each node with HBT junctions at 2.3% (design notes 4.3).
+     - lo2_image at every corner and function_corners in the sign-off run; the mixer_load bench's loaded Q (4.24 at tt, 3.61 at ss and 4.89 at ff in the lower band, 5.4 to 5.6 in the upper band), run outside the sign-off configuration.
    * - M5
      - ss_cold, PD high: the power-down IREF path's switch was the same weak hv NMOS, so the pin rose to the source's 2.3 V compliance.
      - minor
