@@ -372,6 +372,21 @@ error there is the nominal quad_error_deg that the bench prints in both
 bands. LO2 at ss in the upper band reads 464 mVpp on this bench, against
 408 mVpp with the polyphase filter alone (3.6).
 
+The 30 fixed-seed mismatch samples at tt (signoff sim of the spectrum
+bench, schematic, commit 8468981; all 60 runs converged) read a mean of
+-0.20 degree and a sigma of 0.89 in the lower band, 2.47 degrees at mean
+and three sigma, within the row's 5, and a mean of 0.55 degree and a sigma
+of 1.58 in the upper band, 5.29 degrees, which misses it. Against the
+sign-off run at 342304a (4.10 and 8.57 degrees) the polyphase filter took
+the lower band's sigma down and the tuned stage the upper band's mean. The
+upper band's sigma exceeds the lower band's by 1.3 degrees in quadrature,
+so it comes from what only the upper band uses: the mixers' transconductors
+on DIV3's 4.8 GHz drive, their loads in the upper-band setting, whose
+loaded Q of 5.4 to 5.6 turns a shift of the LC centre into phase, and the
+band's other switch states. Those instances are not yet ranked by their
+share, as DIV2's were in 3.6, so quad_error stays listed in
+signoff/pending.
+
 4 Mixer and buffers
 ===================
 
@@ -1172,6 +1187,104 @@ the ff whole runs took 4142 and 4149 CPU-seconds, and the spectrum
 samples and vco_tuning runs, queued behind the wake-up runs, ran last. The
 CI length is not yet inside its limit; the whole run's CPU time (6.5) is
 where it has to come from.
+
+6.7 CI length and the wake-up run's CPU time
+--------------------------------------------
+
+The sign-off run at 342304a (6.6) took 123.8 minutes: 51939 CPU-seconds on
+eight cores, 37740 of them in the eight wake-up benches (9963 in their tune
+searches, 27777 in their whole runs). Three changes cut that without
+touching what CI checks:
+
+- The whole run now follows the plan's deck: PD is released at 5 ns and
+  the run lasts 95 ns, where it had released PD at 20 ns and run 110 ns
+  while 100 uA charged the IREF pin. The bench adds 1 mA to the pin for
+  0.8 ns once VCC is up, so that the pin stands near the power-down level
+  it holds in use long before any release; the source's clamp still holds
+  it under 2.3 V. On the bias block alone the pin is 14, 25 and -18 mV from
+  its settled level at the release at tt, ss and ss_cold; in the whole
+  macro iref_pd_v, now read over the last nanosecond before the release,
+  is 1.833, 1.780, 1.949 V at tt, ss and ss_cold against 1.814, 1.747 and
+  1.971 V settled in the 20 ns runs. CLK's first rise still comes 1.95 ns
+  after the release's midpoint, so READY's delay is unchanged (52.16 to
+  52.19 ns). Every time point before the release was spent at the 0.7 ps
+  step limit, so this takes 15 ns of 110 from each run.
+- Each locked corner's tune search starts from the code and VTUNE found in
+  the run at 342304a, with the settled slope there. The first run, a long
+  one, reads the settled frequency at once; where it is within 0.02% no
+  other run is made, and otherwise a step along the slope and the search
+  of old follow. The tests in tests/test_tune_search.py hold a start on the
+  target, a moved start and a start on the wrong code. With DIV3's tuned
+  stage and DIV2's filter in place the VCO's load is unchanged, and every
+  corner took one tune run.
+- The two sign-off configurations run side by side, so that DIV1's short
+  run uses cores that the wake-up runs leave idle near their end.
+
+Four wakeup benches, one per corner in the upper band, were then timed with
+/usr/bin/time (signoff sim, schematic, commit 8468981). Each had a core of
+its own, and the machine carried four to seven single-thread simulations on
+its eight cores, so these are not idle-machine figures. The table gives
+the bench's own count of its tune run and its whole run, and the command's
+user time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tune runs
+     - tune (CPU s)
+     - whole run (CPU s)
+     - bench total (CPU s)
+     - wall time (min)
+     - whole run at 342304a (CPU s)
+   * - tt
+     - 1
+     - 189
+     - 2777
+     - 2955
+     - 50.3
+     - 3128 to 3236
+   * - ss
+     - 1
+     - 183
+     - 2540
+     - 2711
+     - 46.2
+     - 2769 to 2855
+   * - ss_cold
+     - 1
+     - 215
+     - 3111
+     - 3313
+     - 56.5
+     - 3721 to 3777
+   * - ff
+     - 1
+     - 222
+     - 3461
+     - 3670
+     - 62.5
+     - 4142 to 4149
+
+The whole run at tt takes 46 CPU-minutes, against an aim of 30 on an idle
+core, which stays unmet and listed (wakeup_cpu_time); its cost is now the
+0.7 ps step over 90 ns of a running macro (5.2, 5.6). These runs read, in
+the upper band: LO2 valid 8.39, 9.71, 8.50 and 6.79 ns after release at
+tt, ss, ss_cold and ff, READY 52.16 to 52.19 ns after release, LO2 within
+0.061% of 14.4 GHz, the smallest LO swing 668.6, 418.4, 716.2 and
+785.2 mVpp, lv_stress at most 1.291 V, and the largest Vce 1.551 V, in an
+lo2_buffer switching pair at ff. At ss the LO2 pins now swing 418.4 mVpp,
+so function_corners is met there (381.0 mVpp at 342304a), with DIV3's
+tuned stage in place. The lower band was not run here; the sign-off run
+gives it.
+
+DIV1's layout key was tried in signoff/atrium_lo.toml, so that every row
+would run DIV1 from Magic's netlist. Run side by side on the same machine,
+the spectrum bench at tt took 209 CPU-seconds with it against 151 from the
+schematic (its netlist holds 619 capacitors and 62 resistor segments), and
+div1_range at ss overran its 4-minute limit. A third more in the whole
+runs would not fit CI's two hours, so the key waits (div1_in_macro in
+signoff/pending).
 
 7 Layout
 ========
