@@ -1286,6 +1286,34 @@ div1_range at ss overran its 4-minute limit. A third more in the whole
 runs would not fit CI's two hours, so the key waits (div1_in_macro in
 signoff/pending).
 
+6.8 Sign-off run at e00b8b7
+---------------------------
+
+A clean-clone run of `.ci/run` at commit e00b8b7 (HOME empty, the shared
+folder copied beside the clone, eight cores, nothing else running) exited
+0 in 76.9 minutes of wall time and 35864 CPU-seconds, against 123.8 minutes
+and 51939 at 342304a. The eight wake-up benches took 23378 of them: one
+tune run at every corner and band (139 to 176 CPU-seconds), and whole runs
+of 2582 to 2597 at tt, 2209 to 2301 at ss, 2961 to 2978 at ss_cold and
+3226 to 3272 at ff. The two configurations ran side by side, and DIV1's
+finished in the first minutes.
+
+The macro's configuration ended SIGNOFF OPEN with 15 of its 18 rows met;
+the three that failed are listed (pd_current, quad_error, model_image).
+function_corners is now met: the smallest LO swing is 418.4 mVpp, at ss in
+the upper band. LO2 was valid 6.79 to 9.71 ns after release, READY rose
+52.16 to 52.19 ns after release, the macro drew 177.3 mW at tt in the
+upper band, no lv device saw more than 1.292 V, LO2 ended within 0.060% of
+its target frequency, and lo2_image read -22.72 to -25.34 dBc over the four
+corners. quad_error reads 2.47 degrees in the lower band, met, and 5.29 in
+the upper band, missed (3.7). In the lower band the off DIV3's tail reads
+up to 3.60 V of Vce at ff (div3_off_vce in signoff/pending); in the upper
+band the largest Vce is 1.551 V, an lo2_buffer switching pair at ff. The
+drawn DIV1 ended SIGNOFF PASS, with div1_range at 571.6 mVpp on its
+extracted netlist at ss (507.8 mVpp at 342304a; DIV2 and its dummy, which
+DIV1 drives, have since gone to single-device input pairs). Every other
+figure is from the schematic.
+
 7 Layout
 ========
 

@@ -64,7 +64,7 @@ covers the finding, and says where that run has not been made yet.
      - The CPU table left out the planted faults and the drawn DIV1, and the 12 minutes of a wakeup run were a guess.
      - major
      - Every configuration and fault is in the table, and one wakeup run at ss is timed.
-     - The wakeup runs at every corner print the CPU time of their tune search and whole run. Timed with /usr/bin/time on a core of its own, on a loaded machine, the ss bench took 3278 CPU-seconds, 2270 of them in the whole run (design notes 6.5); no run on an idle machine has been timed. The wall time of the CI run.
+     - The wakeup runs at every corner print the CPU time of their tune search and whole run. Timed with /usr/bin/time on a core of its own, with four to seven other simulations on the machine, the ss bench in the upper band took 2711 CPU-seconds, 2540 of them in the whole run (design notes 6.7); no run on an otherwise idle machine has been timed. The wall time of the CI run.
    * - R10
      - ss_cold: lv switches at the secondary's 0.6 V get too little drive, and a short varactor steps at the ends of the VTUNE window.
      - blocker
@@ -165,12 +165,12 @@ sign-off configuration unless a row says otherwise.
      - The landed wakeup deck took 5551 CPU-seconds for 95 ns at tt on an idle core.
      - major
      - Trapezoidal integration and the other settings of the design notes, each compared against a fine-step reference run.
-     - Three wakeup benches timed with /usr/bin/time, each on a core of its own on a loaded machine (design notes 6.5): the whole run at tt took 2518 CPU-seconds, so the 30-minute aim is not met and stays in signoff/pending (wakeup_cpu_time). The wall time of the CI run.
+     - Four wakeup benches, one per corner in the upper band, timed with /usr/bin/time, each on a core of its own with four to seven other simulations on the machine (design notes 6.7, commit 8468981): the whole run at tt took 2777 CPU-seconds and at ss 2540, with one tune run of 189 and 183 seconds, so the 30-minute aim is not met and stays in signoff/pending (wakeup_cpu_time). The wall time of the CI run (design notes 6.7).
    * - L9
      - Bench limits at twice the measured time let met rows time out on a loaded machine.
      - minor
      - Every bench's limit is at least three times its time on an idle core.
-     - The CI run. The wakeup bench's limit is 300 minutes against 98 for the ff bench on a loaded machine, and vco_tuning's is 45 minutes (design notes 5.12 and 6.5).
+     - The CI run. The wakeup bench's limit is 300 minutes against 62.5 for the ff bench (design notes 6.7); spectrum's is 10 minutes against 194 s at ff, div1_range's 8 against 223 s and vco_tuning's 60 against 17 minutes on a loaded machine, and seq_flow's 8 against 132 s (signoff/atrium_lo.toml).
    * - L10
      - Spectrum bench, upper band: LO2 at 567 mVpp at tt but 263 mVpp at ss.
      - major

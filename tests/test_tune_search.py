@@ -169,12 +169,17 @@ def test_each_setting_is_run_once_and_a_fast_corner_converges(monkeypatch):
     assert count <= 16
 
 
+def tune_from(monkeypatch, runs, start):
+    """The tune search of a corner whose start setting is given."""
+    monkeypatch.setattr(wakeup, "run", runs)
+    monkeypatch.setitem(wakeup.START, "corner", start)
+    tuner = wakeup.Tuner(Path("."), Path("header"), Path("netlist"), "", 1)
+    return wakeup.tune(tuner, "corner")
+
+
 def test_a_start_on_the_target_takes_one_long_run(monkeypatch):
     runs = WarmingVco()
-    monkeypatch.setattr(wakeup, "run", runs)
-    monkeypatch.setitem(wakeup.START, "nominal", (1, 0.5, -4.0e9))
-    tuner = wakeup.Tuner(Path("."), Path("header"), Path("netlist"), "", 1)
-    code, vtune, hertz, count = wakeup.tune(tuner, "nominal")
+    code, vtune, hertz, count = tune_from(monkeypatch, runs, (1, 0.5, -4.0e9))
     assert (code, vtune) == (1, 0.5)
     assert runs.stops == pytest.approx([wakeup.SETTLED_STOP])
     assert count == 1
@@ -182,10 +187,7 @@ def test_a_start_on_the_target_takes_one_long_run(monkeypatch):
 
 def test_a_moved_start_steps_along_its_slope(monkeypatch):
     runs = WarmingVco()
-    monkeypatch.setattr(wakeup, "run", runs)
-    monkeypatch.setitem(wakeup.START, "moved", (1, 0.44, -3.0e9))
-    tuner = wakeup.Tuner(Path("."), Path("header"), Path("netlist"), "", 1)
-    code, vtune, hertz, count = wakeup.tune(tuner, "moved")
+    code, vtune, hertz, count = tune_from(monkeypatch, runs, (1, 0.44, -3.0e9))
     assert code == 1
     assert abs(runs.settled(code, vtune) / 38.4e9 - 1) < wakeup.TOLERANCE
     assert runs.stops[0] == pytest.approx(wakeup.SETTLED_STOP)
@@ -195,10 +197,7 @@ def test_a_moved_start_steps_along_its_slope(monkeypatch):
 
 def test_a_start_on_the_wrong_code_still_converges(monkeypatch):
     runs = FlatteningVco()
-    monkeypatch.setattr(wakeup, "run", runs)
-    monkeypatch.setitem(wakeup.START, "fast", (1, 0.7, -1.75e9))
-    tuner = wakeup.Tuner(Path("."), Path("header"), Path("netlist"), "", 1)
-    code, vtune, hertz, count = wakeup.tune(tuner, "fast")
+    code, vtune, hertz, count = tune_from(monkeypatch, runs, (1, 0.7, -1.75e9))
     assert code != 1
     assert abs(runs.settled(code, vtune) / 38.4e9 - 1) < wakeup.TOLERANCE
     assert wakeup.VTUNE_LOW <= vtune <= wakeup.VTUNE_HIGH

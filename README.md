@@ -24,7 +24,7 @@ ATRIUM-LO is a local-oscillator hard macro for IHP SG13G2 microwave radios. One 
 
 ## Results
 
-A clean-clone run of `.ci/run` at commit 342304a exited 0 in 124 minutes on eight cores, over the two hours that CI is allowed. The macro's configuration ended SIGNOFF OPEN: 14 of the 18 rows passed, and the four that did not (pd_current, quad_error in the upper band, function_corners, model_image) are listed in `signoff/pending`. The drawn DIV1 ended SIGNOFF PASS, with div1_range at 507.8 mVpp on its extracted netlist at ss. Every other figure comes from a schematic simulation. The wake-up runs of the whole macro with the co-simulated sequencer finished at all four corners in both bands. LO2 was valid 7.6 to 11.4 ns after release, against 60 ns; READY rose 52.2 ns after release; the smallest LO1 or LO2 swing was 647.6 mVpp at tt and 381.0 mVpp at ss in the upper band, against 400 mVpp; the macro drew 178.7 mW at tt in the upper band; no lv device saw more than 1.29 V; and LO2 ended within 0.052% of its target frequency. The design notes (sections 5 to 8) give the runs in full.
+A clean-clone run of `.ci/run` at commit e00b8b7 exited 0 in 77 minutes on eight cores, within the two hours that CI is allowed. The macro's configuration ended SIGNOFF OPEN: 15 of the 18 rows passed, and the three that did not (pd_current, quad_error in the upper band, model_image) are listed in `signoff/pending`. The drawn DIV1 ended SIGNOFF PASS, with div1_range at 571.6 mVpp on its extracted netlist at ss. Every other figure comes from a schematic simulation. The wake-up runs of the whole macro with the co-simulated sequencer finished at all four corners in both bands. LO2 was valid 6.8 to 9.7 ns after release, against 60 ns; READY rose 52.2 ns after release; the smallest LO1 or LO2 swing was 668.6 mVpp at tt and 418.4 mVpp at ss in the upper band, against 400 mVpp; the macro drew 177.3 mW at tt in the upper band; no lv device saw more than 1.29 V; LO2 ended within 0.060% of its target frequency; and the upper-band image was -22.7 dBc or better. The LO2 quadrature error, mean and three sigma of 30 mismatch samples, is 2.47 degrees in the lower band and 5.29 in the upper band, against 5. The design notes (sections 3 and 5 to 8) give the runs in full.
 
 ## Tools
 
@@ -38,9 +38,9 @@ On a fresh machine, each command below does its own set-up.
 |---|---|
 | `bash .ci/run` | installs the packages, builds the sequencer, runs the tests and `signoff run` on every configuration, and prints the open items |
 | `make layout` | draws DIV1 into `build/layout/div1.gds`; `make figures` redraws `doc/figures/div1_layout.png` from it |
-| `make main` | searches the VCO's coarse code and tune voltage for 38.4 GHz at the typical corner, runs the whole-macro wake-up there in the upper band (about 50 CPU-minutes on a loaded machine), prints its figures and writes `doc/figures/wakeup_lo2.png` |
+| `make main` | searches the VCO's coarse code and tune voltage for 38.4 GHz at the typical corner, runs the whole-macro wake-up there in the upper band (about 50 CPU-minutes), prints its figures and writes `doc/figures/wakeup_lo2.png` |
 
-`make check` is the test command that `.ci/run` calls once the packages are in place. `signoff` runs one simulation a core, and the eight whole-macro wake-up runs dominate its time, so CI needs eight cores to finish within its two hours.
+`make check` is the test command that `.ci/run` calls once the packages are in place. `signoff` runs one simulation a core, and the eight whole-macro wake-up runs dominate its time, so CI needs eight cores to finish within its two hours (77 minutes at e00b8b7).
 
 ## Layout of the repository
 
