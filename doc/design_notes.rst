@@ -387,6 +387,32 @@ band's other switch states. Those instances are not yet ranked by their
 share, as DIV2's were in 3.6, so quad_error stays listed in
 signoff/pending.
 
+3.8 The off DIV3's tail Vce
+---------------------------
+
+In the lower band DIV3 is off with D3EN low: its clamps take every emitter
+node of the latches to VCC and its tail bases to VSS, so each tail sits at
+the full supply in Vce (3.00 V at ss and ss_cold, 3.60 V at ff in the
+sign-off run at e00b8b7) with its base held at its emitter's potential.
+That is the kit's collector-emitter case with the base shorted, not the
+open-base case that its 1.6 V describes, but it breaks the rule of no
+npn13G2 above 1.6 V, and it stays listed (div3_off_vce).
+
+Clamps alone cannot share the supply across the off stack, read from the
+top with every device off: the latch outputs sit at VCC on their unloaded
+resistors and drive the sense and hold bases, so those pairs' emitters must
+stay within about 0.5 V of VCC; the input followers are driven by DIV2,
+which runs in the lower band, so the clock pair's bases stay within about
+0.9 V of VCC and its emitters within about 1.4 V. The tail's collector
+then sits at least VCC - 1.4 V above its emitter, 2.2 V at 3.6 V. A tail
+whose emitter is lifted in the off state would meet the rule: its
+degeneration returned to VSS through a switch that D3EN opens, and the
+emitter and base then held near 1 V, which leaves about 1.2 V across the
+tail at 3.6 V. That changes the on-state tail (the switch's resistance adds
+to the degeneration and to the mirror's mismatch), so it waits for its own
+corner and mismatch runs. This was worked by reading the netlist and the
+sign-off run's operating figures; nothing was simulated for it.
+
 4 Mixer and buffers
 ===================
 
