@@ -501,7 +501,7 @@ let vce[0] = v(lo2in) - v(xlo2i.emitp)
 let vbc[0] = v(xlo2i.basep) - v(lo2in)
 let vce[1] = v(lo2ip) - v(xlo2i.emitn)
 let vbc[1] = v(xlo2i.basen) - v(lo2ip)
-let vce[2] = v(xlo2i.tail) - v(xlo2i.degen)
+let vce[2] = v(xlo2i.tail) - v(xlo2i.degen1)
 let vbc[2] = v(bs) - v(xlo2i.tail)
 let vce_max = vecmax(vce)
 let vce_min = vecmin(vce)
@@ -510,18 +510,18 @@ echo xlo2i_vce_max_v = $&vce_max
 echo xlo2i_vce_min_v = $&vce_min
 echo xlo2i_vbc_max_v = $&vbc_max
 let vtl = vector(1)
-let vtl[0] = v(xlo2i.tail) - v(xlo2i.degen)
+let vtl[0] = v(xlo2i.tail) - v(xlo2i.degen1)
 let vtl_max = vecmax(vtl)
 echo xlo2i_tail_vce_max_v = $&vtl_max
 let x = vce[0]
 let y = vbc[0]
-echo dev xlo2i.xswp basep $&x $&y
+echo dev xlo2i.xswp1 basep $&x $&y
 let x = vce[1]
 let y = vbc[1]
-echo dev xlo2i.xswn basen $&x $&y
+echo dev xlo2i.xswn1 basen $&x $&y
 let x = vce[2]
 let y = vbc[2]
-echo dev xlo2i.xtail BS $&x $&y
+echo dev xlo2i.xtail1 BS $&x $&y
 
 * xlo2q, lo2_buffer
 let vce = vector(3)
@@ -530,7 +530,7 @@ let vce[0] = v(lo2qn) - v(xlo2q.emitp)
 let vbc[0] = v(xlo2q.basep) - v(lo2qn)
 let vce[1] = v(lo2qp) - v(xlo2q.emitn)
 let vbc[1] = v(xlo2q.basen) - v(lo2qp)
-let vce[2] = v(xlo2q.tail) - v(xlo2q.degen)
+let vce[2] = v(xlo2q.tail) - v(xlo2q.degen1)
 let vbc[2] = v(bs) - v(xlo2q.tail)
 let vce_max = vecmax(vce)
 let vce_min = vecmin(vce)
@@ -539,18 +539,18 @@ echo xlo2q_vce_max_v = $&vce_max
 echo xlo2q_vce_min_v = $&vce_min
 echo xlo2q_vbc_max_v = $&vbc_max
 let vtl = vector(1)
-let vtl[0] = v(xlo2q.tail) - v(xlo2q.degen)
+let vtl[0] = v(xlo2q.tail) - v(xlo2q.degen1)
 let vtl_max = vecmax(vtl)
 echo xlo2q_tail_vce_max_v = $&vtl_max
 let x = vce[0]
 let y = vbc[0]
-echo dev xlo2q.xswp basep $&x $&y
+echo dev xlo2q.xswp1 basep $&x $&y
 let x = vce[1]
 let y = vbc[1]
-echo dev xlo2q.xswn basen $&x $&y
+echo dev xlo2q.xswn1 basen $&x $&y
 let x = vce[2]
 let y = vbc[2]
-echo dev xlo2q.xtail BS $&x $&y
+echo dev xlo2q.xtail1 BS $&x $&y
 
 .endc
 

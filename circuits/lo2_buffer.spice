@@ -32,9 +32,15 @@ xshn    basen  ref    VSS     rppd w=4.5u l=5.6u
 * ----------------------------------------------------------------------------
 * Output stage
 * ----------------------------------------------------------------------------
-* Nx=2 for 2.5 mA, 1.25 mA per emitter at fT 320 GHz (npn13G2 table, tt 27 C, 1.25 mA)
-xswp    OUTN   basep  emitp   VSS  npn13G2 Nx=2 selft={hbt_selft}
-xswn    OUTP   basen  emitn   VSS  npn13G2 Nx=2 selft={hbt_selft}
+* two Nx=1 instances a side for 2.5 mA, 1.25 mA per emitter at fT 320 GHz
+* (npn13G2 table, tt 27 C, 1.25 mA). The kit gives each instance its own
+* 10% area sigma whatever its Nx, and one Nx=2 device a side set 0.36
+* degree of LO2 quadrature per sigma in the upper band at tt (spectrum
+* bench, one instance at a time), so the pair is two instances a side.
+xswp1   OUTN   basep  emitp   VSS  npn13G2 Nx=1 selft={hbt_selft}
+xswp2   OUTN   basep  emitp   VSS  npn13G2 Nx=1 selft={hbt_selft}
+xswn1   OUTP   basen  emitn   VSS  npn13G2 Nx=1 selft={hbt_selft}
+xswn2   OUTP   basen  emitn   VSS  npn13G2 Nx=1 selft={hbt_selft}
 
 * 552 ohm each, takes 0.69 V off the tail's Vce
 xdropp  emitp  tail   VSS     rsil w=2u l=156u
@@ -48,9 +54,19 @@ xdropn  emitn  tail   VSS     rsil w=2u l=156u
 * there and the 24 GHz tone at its input mixes down onto 4.8 GHz.
 xdegcap emitp  emitn  cap_cmim w=10u l=10u
 
-xtail   tail   BS     degen   VSS  npn13G2 Nx=5 selft={hbt_selft}
+* tail, five unit instances, each with its own degeneration (0.20 degree
+* per sigma as one Nx=5 device)
+xtail1  tail   BS     degen1  VSS  npn13G2 Nx=1 selft={hbt_selft}
+xtail2  tail   BS     degen2  VSS  npn13G2 Nx=1 selft={hbt_selft}
+xtail3  tail   BS     degen3  VSS  npn13G2 Nx=1 selft={hbt_selft}
+xtail4  tail   BS     degen4  VSS  npn13G2 Nx=1 selft={hbt_selft}
+xtail5  tail   BS     degen5  VSS  npn13G2 Nx=1 selft={hbt_selft}
+xdegen1 degen1 VSS    VSS     rppd w=1u l=1u
+xdegen2 degen2 VSS    VSS     rppd w=1u l=1u
+xdegen3 degen3 VSS    VSS     rppd w=1u l=1u
+xdegen4 degen4 VSS    VSS     rppd w=1u l=1u
+xdegen5 degen5 VSS    VSS     rppd w=1u l=1u
 xtailpd tail   EN     VCC     VCC  sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xdegen  degen  VSS    VSS     rppd w=1u l=1u m=5
 
 * 235 ohm, 590 mV on BS
 xloadp  VCC    OUTP   VSS     rsil w=2u l=66.4u

@@ -383,8 +383,31 @@ upper band's sigma exceeds the lower band's by 1.3 degrees in quadrature,
 so it comes from what only the upper band uses: the mixers' transconductors
 on DIV3's 4.8 GHz drive, their loads in the upper-band setting, whose
 loaded Q of 5.4 to 5.6 turns a shift of the LC centre into phase, and the
-band's other switch states. Those instances are not yet ranked by their
-share, as DIV2's were in 3.6, so quad_error stays listed in
+band's other switch states.
+
+The instances of the I path were then ranked as DIV2's were in 3.6: the
+spectrum bench at tt in the upper band, without mismatch, with one instance
+of xmixi or xlo2i changed at a time (an npn13G2 10% larger in area, the
+kit's one sigma whatever its Nx; a resistor 5% longer; a cap_cmim 1%
+wider). Against the kit's sigmas, the HBTs lead: the quads on LON moved
+LO2's quadrature by 0.43 degree each and those on LOP by 0.17, lo2_buffer's
+pair devices (one Nx=2 instance a side) by 0.36 each and its tail (one
+Nx=5) by 0.20. A tank cap_cmim moves it 1.13 degrees per 1%, but its
+sigma at 116 um2 is 0.09%, so it gives 0.10; the rsil loads give about
+0.07 and the small rppd about 0.08. The I and Q paths together carry about
+1.2 degrees of sigma, and the rest of the 1.58 comes from ahead of the
+mixers.
+
+lo2_buffer's pair is now two Nx=1 instances a side and its tail five Nx=1
+units, each with its own degeneration, as R5 asks of matched devices. Over
+the same 30 seeds (signoff sim, schematic, the circuits of the commit that made this change) the
+upper band reads a mean of 0.68 degree and a sigma of 1.50, 5.16 degrees,
+still over the row's 5, and the lower band 0.06 and 0.72, 2.23 degrees.
+Without mismatch at tt the upper band reads 0.73 degree, an image of
+-22.69 dBc and 752.1 mVpp at the LO2 pins, 0.9% below the single devices,
+from the units' larger collector-substrate capacitance. The quads are next:
+splitting them doubles their capacitance on the polyphase filter and the
+tank, so it waits for its own runs, and quad_error stays listed in
 signoff/pending.
 
 3.8 The off DIV3's tail Vce
