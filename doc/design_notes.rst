@@ -1363,6 +1363,14 @@ extracted netlist at ss (507.8 mVpp at 342304a; DIV2 and its dummy, which
 DIV1 drives, have since gone to single-device input pairs). Every other
 figure is from the schematic.
 
+A second clean-clone run, at commit 838f6cf with lo2_buffer's unit
+instances (3.7), exited 0 in 84.9 minutes and 39120 CPU-seconds, again with
+15 of 18 rows met and the same three listed. quad_error read 2.23 degrees
+in the lower band and 5.16 in the upper band, the smallest LO swing
+416.9 mVpp at ss in the upper band, lo2_image -22.69 to -25.31 dBc, and
+the whole runs cost 2816 to 2859 CPU-seconds at tt and 2530 to 2606 at ss,
+9 to 14% more than at e00b8b7 with the fourteen more HBTs.
+
 7 Layout
 ========
 

@@ -44,7 +44,7 @@ covers the finding, and says where that run has not been made yet.
      - One large clock pair in DIV2 gives 0.74 degree of sigma alone, and a 30-sample estimate of sigma spreads 13%, so about 30% of seed sets fail.
      - major
      - Matched devices are four separate instances, DIV2's clock is at least 600 mVpp, rppd in the RC sections is at least 20 um2.
-     - quad_error, 30 samples, both bands, and the div2_mismatch bench's 30 fixed-seed samples at tt (design notes 3.6): DIV2's error at the quads is 1.33 degrees at mean and three sigma behind the RC polyphase filter, against 3.92 before. The filter nulls the pairs' mismatch, so DIV2's pairs went back to single devices, a departure from the four-instance fix that this 30-sample run stands for; no row reads the bench yet, and it was run outside the sign-off configuration.
+     - quad_error, 30 samples, both bands, and the div2_mismatch bench's 30 fixed-seed samples at tt (design notes 3.6): DIV2's error at the quads is 1.33 degrees at mean and three sigma behind the RC polyphase filter, against 3.92 before. The filter nulls the pairs' mismatch, so DIV2's pairs went back to single devices, a departure from the four-instance fix that this 30-sample run stands for; no row reads the bench yet, and it was run outside the sign-off configuration. lo2_buffer's pair and tail, ranked second after the mixers' quads in the upper band, are now unit instances (design notes 3.7); the quads are still one device each.
    * - R6
      - A BAND edge in the 20 ns before READY's edge lets READY rise over an LO2 that is changing band.
      - major
