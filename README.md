@@ -24,7 +24,7 @@ ATRIUM-LO is a local-oscillator hard macro for IHP SG13G2 microwave radios. One 
 
 ## Results
 
-A clean-clone run of `.ci/run` at commit 838f6cf exited 0 in 85 minutes on eight cores, within the two hours that CI is allowed. The macro's configuration ended SIGNOFF OPEN: 15 of the 18 rows passed, and the three that did not (pd_current, quad_error in the upper band, model_image) are listed in `signoff/pending`. The drawn DIV1 ended SIGNOFF PASS, with div1_range at 571.6 mVpp on its extracted netlist at ss. Every other figure comes from a schematic simulation. The wake-up runs of the whole macro with the co-simulated sequencer finished at all four corners in both bands. LO2 was valid 6.8 to 9.7 ns after release, against 60 ns; READY rose 52.2 ns after release; the smallest LO1 or LO2 swing was 668.6 mVpp at tt and 416.9 mVpp at ss in the upper band, against 400 mVpp; the macro drew 177.3 mW at tt in the upper band; no lv device saw more than 1.29 V; LO2 ended within 0.060% of its target frequency; and the upper-band image was -22.7 dBc or better. The LO2 quadrature error, mean and three sigma of 30 mismatch samples, is 2.23 degrees in the lower band and 5.16 in the upper band, against 5. The design notes (sections 3 and 5 to 8) give the runs in full.
+A clean-clone run of `.ci/run` at commit 838f6cf exited 0 in 85 minutes on eight cores, within the two hours that CI is allowed. The macro's configuration ended SIGNOFF OPEN: 15 of the 18 rows passed, and the three that did not (pd_current, quad_error in the upper band, model_image) are listed in `signoff/pending`. The drawn DIV1 ended SIGNOFF PASS, with div1_range at 571.6 mVpp on its extracted netlist at ss. Every other figure comes from a schematic simulation. The wake-up runs of the whole macro with the co-simulated sequencer finished at all four corners in both bands. LO2 was valid 6.8 to 9.7 ns after release, against 60 ns; READY rose 52.2 ns after release; the smallest LO1 or LO2 swing was 668.6 mVpp at tt and 416.9 mVpp at ss in the upper band, against 400 mVpp; the macro drew 177.2 mW at tt in the upper band; no lv device saw more than 1.29 V; LO2 ended within 0.060% of its target frequency; and the upper-band image was -22.7 dBc or better. The LO2 quadrature error, mean and three sigma of 30 mismatch samples, is 2.23 degrees in the lower band and 5.16 in the upper band, against 5. The design notes (sections 3 and 5 to 8) give the runs in full.
 
 ## Tools
 
