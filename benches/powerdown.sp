@@ -3,7 +3,10 @@ powerdown  whole macro in power-down with the clock running
 * powerdown.sp  supply current of the macro in power-down
 * ============================================================================
 * PD stays high, CLK runs at 100 MHz, IREF is applied from its own supply
-* and VTUNE sits at 1.2 V. The current is averaged over the last 30 ns.
+* and VTUNE sits at 1.2 V. The band lines start low and charge toward
+* their rails for some 50 ns (LOAD_UP and its neighbours in the upper band
+* at ss, 3.6 V), so the current is averaged over the last 10 ns of a 60 ns
+* run, once they have settled, and is the standing power-down current.
 * The sequencer runs here as RTL in co-simulation, which draws nothing, so
 * the figure is the macro's less the sequencer's gates, and is printed
 * under its own name rather than as the row's i_total_ua.
@@ -40,12 +43,12 @@ cl7 lo2_qp 0 50f
 cl8 lo2_qn 0 50f
 crdy ready 0 10f
 
-.tran 10p 50n
+.tran 10p 60n
 .control
 run
-meas tran icc_avg avg i(vcc_source) from=20n to=50n
-meas tran iddl_avg avg i(vddl_source) from=20n to=50n
-meas tran iref_pin_v avg v(iref) from=20n to=50n
+meas tran icc_avg avg i(vcc_source) from=50n to=60n
+meas tran iddl_avg avg i(vddl_source) from=50n to=60n
+meas tran iref_pin_v avg v(iref) from=50n to=60n
 let i_vcc_ua = -icc_avg*1e6
 let i_vddl_ua = -iddl_avg*1e6
 let i_without_sequencer_ua = i_vcc_ua + i_vddl_ua

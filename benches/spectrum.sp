@@ -42,6 +42,9 @@ rckn        ckn_s  ckn   50
 * ----------------------------------------------------------------------------
 * Chain and pin loads
 * ----------------------------------------------------------------------------
+* 50 fF on each LO pin. Each swing is the differential peak-to-peak of a
+* pair, and the LO swing and image figures hold for this load: a heavier
+* load lowers the swing and raises the image.
 xchain ckp ckn bs bt en enb d3en d3enb mdb mdbb lup lupb
 + lo1_ip lo1_in lo1_qp lo1_qn lo2_ip lo2_in lo2_qp lo2_qn vcc 0 lo_chain
 cl1 lo1_ip 0 50f

@@ -386,6 +386,9 @@ cpd          pd     0      20f
 cband        band   0      20f
 
 * macro and pin loads
+* 50 fF on each LO pin. Each swing is the differential peak-to-peak of a
+* pair, and the LO swing and image figures hold for this load: a heavier
+* load lowers the swing and raises the image.
 xdut vcc vddl 0 iref vtune coarse0 coarse1 clk rst_n pd band ready
 + lo1_ip lo1_in lo1_qp lo1_qn lo2_ip lo2_in lo2_qp lo2_qn atrium_lo
 cl1 lo1_ip 0 50f
