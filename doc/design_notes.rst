@@ -59,9 +59,8 @@ with PD high or low, while the same deck converged at tt. The kit's HBT
 self-heating network stalls where a device carries no current. Every
 npn13G2 instance therefore takes selft from the parameter hbt_selft
 (circuits/simulation.spice), which is 1 in every bench but the power-down
-bench, in which no HBT conducts. With it at 0 the bench converges and
-reads 0.094 uA at ff, 85 C (powerdown bench, schematic, sequencer in
-co-simulation). That figure is not yet the row's, as signoff/pending says.
+bench, in which no HBT conducts. With it at 0 the bench converges; its
+figure is given in 5.5, and is not yet the row's, as signoff/pending says.
 
 1.6 IREF pass switch at ss_cold
 -------------------------------
@@ -522,6 +521,11 @@ tail current they sit on.
 5 Benches
 =========
 
+Every bench that drives the LO pins loads each of them with 50 fF, and
+every LO swing in these notes is the differential peak-to-peak of a pair.
+The LO swing and image figures hold for that load: a heavier load lowers
+the swing and raises the image.
+
 5.1 Singular operating points of the chain
 ------------------------------------------
 
@@ -606,10 +610,17 @@ the wakeup bench prints READY's delay after release (ready_delay_ns).
 DIV3's clock followers were given resistor loads switched by DIV3_EN, to
 keep their Vce under 1.4 V. In power-down the sequencer holds DIV3_EN at
 the band, so in the upper band those loads drew 2.75 mA at ff and 85 C
-(powerdown bench), against the 0.09 uA the macro drew before. Each load
-switch now has a second switch in series, gated by EN, and DIV3 and its
-dummy take EN as a port. The powerdown bench then reads 0.219 uA at ff and
-85 C, of which 0.177 uA from VCC, still without the sequencer's gates.
+(powerdown bench), against well under a microampere without them. Each
+load switch now has a second switch in series, gated by EN, and DIV3 and
+its dummy take EN as a port.
+
+The band lines start low in the powerdown bench and charge toward their
+rails for some 50 ns; in the upper band LOAD_UP and its neighbours still
+rise between 20 and 50 ns. The bench therefore runs 60 ns and averages the
+current over the last 10 ns, once they have settled. It reads 0.057 uA at
+ff and 85 C, of which 0.015 uA from VCC and 0.042 uA from VDDL, without the
+sequencer's gates (powerdown bench at commit 156fdd6, schematic, sequencer
+in co-simulation).
 
 5.6 Tune runs on their own time step
 ------------------------------------
@@ -635,8 +646,8 @@ or KLU, and ngspice's fallbacks then ran for minutes. With self-heating
 off it converged. The KLU operating point in power-down also failed at tt
 after a small change in DIV3. The wakeup runs therefore start from zero
 (uic): both supplies ramp up over 1 ns with PD high, 100 uA charges the
-IREF pin to its power-down level in about 15 ns, and PD is released at
-20 ns. A first version started the pin at 1.8 V, which drove the BT beta
+IREF pin to its power-down level in about 15 ns, and PD was released at
+20 ns (5 ns since 6.7). A first version started the pin at 1.8 V, which drove the BT beta
 helper at the first step, before VCC had risen, and stopped the run at
 21 ps. The tune runs start the same way with EN high and the pin at 1.8 V,
 so that the bias comes up at once. Where the kit's thermal network still
@@ -910,7 +921,8 @@ ss_cold. The sequencer's rows were met (no failure, no unknown output, no
 routing violation, 0.801 and 0.220 ns of slack). Every one of the 30
 mismatch samples converged in both bands, and quad_error read 5.13 degrees
 in the lower band and 10.5 in the upper band. The powerdown bench read
-0.217 uA without the sequencer's gates. The wake-up runs are given in the
+0.217 uA without the sequencer's gates, averaged while the band lines were
+still charging (5.5 gives the settled current). The wake-up runs are given in the
 table below.
 
 .. list-table::
@@ -1257,7 +1269,10 @@ touching what CI checks:
   1.971 V settled in the 20 ns runs. CLK's first rise still comes 1.95 ns
   after the release's midpoint, so READY's delay is unchanged (52.16 to
   52.19 ns). Every time point before the release was spent at the 0.7 ps
-  step limit, so this takes 15 ns of 110 from each run.
+  step limit, so this takes 15 ns of 110 from each run. Five nanoseconds
+  after the supplies rise from zero the macro has not settled in
+  power-down, so every wake-up time from this bench holds for a PD release
+  at that moment; no release from a settled power-down has been run.
 - Each locked corner's tune search starts from the code and VTUNE found in
   the run at 342304a, with the settled slope there. The first run, a long
   one, reads the settled frequency at once; where it is within 0.02% no
@@ -1318,10 +1333,11 @@ user time.
 The whole run at tt takes 46 CPU-minutes, against an aim of 30 on an idle
 core, which stays unmet and listed (wakeup_cpu_time); its cost is now the
 0.7 ps step over 90 ns of a running macro (5.2, 5.6). These runs read, in
-the upper band: LO2 valid 8.39, 9.71, 8.50 and 6.79 ns after release at
-tt, ss, ss_cold and ff, READY 52.16 to 52.19 ns after release, LO2 within
-0.061% of 14.4 GHz, the smallest LO swing 668.6, 418.4, 716.2 and
-785.2 mVpp, lv_stress at most 1.291 V, and the largest Vce 1.551 V, in an
+the upper band, after a PD release 5 ns after the supplies rise from
+zero: LO2 valid 8.39, 9.71, 8.50 and 6.79 ns after release at tt, ss,
+ss_cold and ff, READY 52.16 to 52.19 ns after release, LO2 within
+0.061% of 14.4 GHz, the smallest LO swing (differential, 50 fF on each LO
+pin) 668.6, 418.4, 716.2 and 785.2 mVpp, lv_stress at most 1.291 V, and the largest Vce 1.551 V, in an
 lo2_buffer switching pair at ff. At ss the LO2 pins now swing 418.4 mVpp,
 so function_corners is met there (381.0 mVpp at 342304a), with DIV3's
 tuned stage in place. The lower band was not run here; the sign-off run
@@ -1349,9 +1365,11 @@ finished in the first minutes.
 
 The macro's configuration ended SIGNOFF OPEN with 15 of its 18 rows met;
 the three that failed are listed (pd_current, quad_error, model_image).
-function_corners is now met: the smallest LO swing is 418.4 mVpp, at ss in
-the upper band. LO2 was valid 6.79 to 9.71 ns after release, READY rose
-52.16 to 52.19 ns after release, the macro drew 177.3 mW at tt in the
+function_corners is now met: the smallest LO swing is 418.4 mVpp
+(differential, 50 fF on each LO pin), at ss in the upper band. After a PD
+release 5 ns after the supplies rise from zero, LO2 was valid 6.79 to
+9.71 ns after release, READY rose 52.16 to 52.19 ns after release, the
+macro drew 177.3 mW at tt in the
 upper band, no lv device saw more than 1.292 V, LO2 ended within 0.060% of
 its target frequency, and lo2_image read -22.72 to -25.34 dBc over the four
 corners. quad_error reads 2.47 degrees in the lower band, met, and 5.29 in
@@ -1367,7 +1385,7 @@ A second clean-clone run, at commit 838f6cf with lo2_buffer's unit
 instances (3.7), exited 0 in 84.9 minutes and 39120 CPU-seconds, again with
 15 of 18 rows met and the same three listed. quad_error read 2.23 degrees
 in the lower band and 5.16 in the upper band, the smallest LO swing
-416.9 mVpp at ss in the upper band, lo2_image -22.69 to -25.31 dBc, and
+416.9 mVpp (differential, 50 fF on each LO pin) at ss in the upper band, lo2_image -22.69 to -25.31 dBc, and
 the whole runs cost 2816 to 2859 CPU-seconds at tt and 2530 to 2606 at ss,
 9 to 14% more than at e00b8b7 with the fourteen more HBTs.
 
@@ -1422,8 +1440,11 @@ ends, and passives and HBTs at one extreme with the MOS devices at the
 other, at 3.3 V and 27 C. Every run is `signoff sim` on the schematic with
 the circuits and benches of commit 866272b, one corner each, without
 mismatch. The powerdown bench
-holds its own 85 C at every crossing, as its row does. The table below
-gives the figures.
+holds its own 85 C at every crossing, as its row does, and its column
+comes from the runs at commit 156fdd6, averaged over 50 to 60 ns once the
+band lines have settled (5.5). LO2 swings are differential peak-to-peak
+with 50 fF on each LO pin, the load of every bench. The table below gives
+the figures.
 
 .. list-table::
    :header-rows: 1
@@ -1443,7 +1464,7 @@ gives the figures.
      - -25.1
      - 749, 754
      - 1.427
-     - 1.296
+     - 0.040
    * - ff, bcs, 3.0 V, 85 C
      - 74.2
      - 2.523
@@ -1451,7 +1472,7 @@ gives the figures.
      - -23.1
      - 570, 552
      - 1.217
-     - 0.270
+     - 0.057
    * - ff, bcs, 3.6 V, 85 C
      - 73.6
      - 2.530
@@ -1459,7 +1480,7 @@ gives the figures.
      - -22.8
      - 588, 579
      - 1.393
-     - 0.219
+     - 0.057
    * - MOS ff, passives and HBTs wcs
      - 78.9
      - 2.522
@@ -1467,7 +1488,7 @@ gives the figures.
      - -24.2
      - 575, 663
      - 1.375
-     - 0.654
+     - 0.062
    * - MOS ss, passives and HBTs bcs
      - 75.7
      - 2.604
@@ -1475,7 +1496,7 @@ gives the figures.
      - -22.6
      - 674, 600
      - 1.277
-     - 0.588
+     - 0.017
 
 Every block works at every crossing, and every row that these benches
 judge is met there. vco_tuning, run at the two mixed crossings, puts the
@@ -1490,14 +1511,12 @@ With self-heating on, the whole macro's operating point at ff, 3.6 V and
 function received NaN during the iterations, and the final point reads
 51.5 mA and a largest Vce of 1.385 V, with no NaN among its figures.
 
-Two findings remain. The upper band's systematic quadrature error reads
-2.5 to 3.7 degrees at the crossings, as at the locked corners; it is open
-under quad_error. The analog power-down current reaches 1.30 uA at ss,
-3.6 V and 85 C, and 0.59 to 0.65 uA at the mixed crossings, over the
-0.5 uA share that the budget gives the analog side, though the locked row
-is judged at ff and 85 C alone; it is listed in signoff/pending
-(pd_current_crossed) until the sequencer's gates are in the powerdown
-bench and the whole figure is known.
+One finding remained from these runs: the upper band's systematic
+quadrature error read 2.5 to 3.7 degrees at the crossings, as at the
+locked corners, open under quad_error. The analog power-down current is
+0.017 to 0.062 uA at the five crossings, under the 0.5 uA share that the
+budget gives the analog side; the locked row is judged at ff and 85 C and
+waits for the sequencer's gates (signoff/pending, pd_current).
 
 After DIV3's tuned output stage (3.7) and DIV2's polyphase filter (3.6)
 went into the macro, the spectrum bench was run again at the five

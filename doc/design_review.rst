@@ -176,6 +176,11 @@ sign-off configuration unless a row says otherwise.
      - major
      - The cause found from each block's swing at ss and mended there (design notes).
      - function_corners, with each block's swing printed by the wakeup bench.
+   * - L11
+     - Wake-up, power-down and LO figures stood without their conditions.
+     - minor
+     - Figures state their release, load and settled window; the README adds VDDL and the reset edge.
+     - Powerdown bench, 50 to 60 ns, ff and crossings (design notes 5.5, 8).
    * - M1
      - Upper band, tt, no mismatch: the drive's fifth harmonic mixes with the quads' fundamental onto 14.4 GHz, up to 2·h5 rad, and a 14.4 GHz trap small enough to hold h3 at ss and ff lifts h5 to 0.04 to 0.11.
      - blocker
@@ -222,5 +227,5 @@ cover them.
      - Slow process cold at 3.6 V, fast process hot at 3.0 and 3.6 V, and passives and HBTs at one extreme with MOS at the other: a block could stop or miss a row where no locked corner looks.
      - major
      - Each block's shortest bench run once at every crossing; a block that fails there is mended, or its case kept as a row or listed.
-     - Runs of signoff/crossed/atrium_lo_crossed.toml (design notes 8): every block works and every judged row is met; the analog power-down current at ss, 3.6 V and 85 C is listed in signoff/pending.
+     - Runs of signoff/crossed/atrium_lo_crossed.toml (design notes 8): every block works and every judged row is met; the analog power-down current, averaged once the band lines have settled, is 0.017 to 0.062 uA (commit 156fdd6).
 

@@ -2,6 +2,8 @@
 
 ATRIUM-LO is a local-oscillator hard macro for IHP SG13G2 microwave radios. One 38.4 GHz VCO gives LO1 at 19.2 GHz and LO2 at 9.6 or 14.4 GHz, both in quadrature. The two LO2 bands come from division and mixing, so the VCO tank is never switched: DIV1 halves the VCO for LO1, DIV2 gives 9.6 GHz I/Q through an RC polyphase filter, DIV3 gives 4.8 GHz, and a matched pair of Gilbert mixers adds 9.6 and 4.8 GHz for the upper band or passes 9.6 GHz single-balanced for the lower band. A SystemVerilog sequencer wakes the macro from power-down and orders band changes.
 
+The analog blocks run from VCC, 3.0 to 3.6 V, and the sequencer and the low side of the level shifters from VDDL, 1.2 V. PD holds the macro in power-down only while VDDL is up, so VDDL must be present whenever VCC is. In RTL simulation the sequencer's state is unknown until RST_N or PD has an edge after time zero, so a testbench starts with RST_N low. Silicon clears on the level of either pin.
+
 ```
  VTUNE COARSE[1:0]
    |     |
@@ -24,7 +26,7 @@ ATRIUM-LO is a local-oscillator hard macro for IHP SG13G2 microwave radios. One 
 
 ## Results
 
-A clean-clone run of `.ci/run` at commit 838f6cf exited 0 in 85 minutes on eight cores, within the two hours that CI is allowed. The macro's configuration ended SIGNOFF OPEN: 15 of the 18 rows passed, and the three that did not (pd_current, quad_error in the upper band, model_image) are listed in `signoff/pending`. The drawn DIV1 ended SIGNOFF PASS, with div1_range at 571.6 mVpp on its extracted netlist at ss. Every other figure comes from a schematic simulation. The wake-up runs of the whole macro with the co-simulated sequencer finished at all four corners in both bands. LO2 was valid 6.8 to 9.7 ns after release, against 60 ns; READY rose 52.2 ns after release; the smallest LO1 or LO2 swing was 668.6 mVpp at tt and 416.9 mVpp at ss in the upper band, against 400 mVpp; the macro drew 177.2 mW at tt in the upper band; no lv device saw more than 1.29 V; LO2 ended within 0.060% of its target frequency; and the upper-band image was -22.7 dBc or better. The LO2 quadrature error, mean and three sigma of 30 mismatch samples, is 2.23 degrees in the lower band and 5.16 in the upper band, against 5. The design notes (sections 3 and 5 to 8) give the runs in full.
+A clean-clone run of `.ci/run` at commit 838f6cf exited 0 in 85 minutes on eight cores, within the two hours that CI is allowed. The macro's configuration ended SIGNOFF OPEN: 15 of the 18 rows passed, and the three that did not (pd_current, quad_error in the upper band, model_image) are listed in `signoff/pending`. The drawn DIV1 ended SIGNOFF PASS, with div1_range at 571.6 mVpp on its extracted netlist at ss. Every other figure comes from a schematic simulation. The wake-up runs of the whole macro with the co-simulated sequencer finished at all four corners in both bands. After a PD release 5 ns after the supplies rise from zero, LO2 was valid 6.8 to 9.7 ns after release, against 60 ns, and READY rose 52.2 ns after release. The smallest LO1 or LO2 swing, differential peak-to-peak, with 50 fF on each LO pin, was 668.6 mVpp at tt and 416.9 mVpp at ss in the upper band, against 400 mVpp, and the upper-band image was -22.7 dBc or better. The LO figures hold for that load: a heavier load lowers the swing and raises the image. The macro drew 177.2 mW at tt in the upper band, no lv device saw more than 1.29 V, and LO2 ended within 0.060% of its target frequency. The LO2 quadrature error, mean and three sigma of 30 mismatch samples, is 2.23 degrees in the lower band and 5.16 in the upper band, against 5. The design notes (sections 3 and 5 to 8) give the runs in full.
 
 ## Tools
 
