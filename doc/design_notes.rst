@@ -615,12 +615,13 @@ load switch now has a second switch in series, gated by EN, and DIV3 and
 its dummy take EN as a port.
 
 The band lines start low in the powerdown bench and charge toward their
-rails for some 50 ns; in the upper band LOAD_UP and its neighbours still
-rise between 20 and 50 ns. The bench therefore runs 60 ns and averages the
-current over the last 10 ns, once they have settled. It reads 0.057 uA at
-ff and 85 C, of which 0.015 uA from VCC and 0.042 uA from VDDL, without the
-sequencer's gates (powerdown bench at commit 156fdd6, schematic, sequencer
-in co-simulation).
+rails: at ss, 3.6 V and 85 C in the upper band LOAD_UP reads 3.471 V at
+20 ns, 3.574 V at 30 ns and 3.599 V at 50 ns (the bench's deck of commit
+156fdd6 run by hand with these probes added). The bench therefore runs
+60 ns and averages the current over the last 10 ns, once the lines have
+settled. It reads 0.057 uA at ff and 85 C, of which 0.015 uA from VCC and
+0.042 uA from VDDL, without the sequencer's gates (powerdown bench at
+commit 156fdd6, schematic, sequencer in co-simulation).
 
 5.6 Tune runs on their own time step
 ------------------------------------
@@ -646,26 +647,25 @@ or KLU, and ngspice's fallbacks then ran for minutes. With self-heating
 off it converged. The KLU operating point in power-down also failed at tt
 after a small change in DIV3. The wakeup runs therefore start from zero
 (uic): both supplies ramp up over 1 ns with PD high, 100 uA charges the
-IREF pin to its power-down level in about 15 ns, and PD was released at
-20 ns (5 ns since 6.7). A first version started the pin at 1.8 V, which drove the BT beta
-helper at the first step, before VCC had risen, and stopped the run at
-21 ps. The tune runs start the same way with EN high and the pin at 1.8 V,
-so that the bias comes up at once. Where the kit's thermal network still
-stopped a run with a time step too small, the sign-off run at c0d9364 ran
-it again with gear
-integration and self-heating off. That second run stopped as well at ff
-(7 ns, at the inverted enable) and at ss_cold in the lower band (4 ns after
-release, in a mixer tail), and passed at ss_cold in the upper band and at
-ss in the upper band, where the first run
-had stopped in the VCO's follower tail 4 ns after release (its Vce had just
-been lowered to 0.45 V at ss, 3.0 V and 85 C by the tail drops of 3.5). The
-second run cost most of an hour at each of those corners and brought the
-sign-off run near its two hours, so the wakeup bench now makes one run with
-self-heating. The corners where it stopped were then listed as not
-measured with a 'tool:' reason, until 5.11 found the causes in the solver
-and in the start-up order; since then every run finishes (6.3). The operating_point
-bench takes its operating points without self-heating at every corner, and
-says so.
+IREF pin to its power-down level in about 15 ns, and PD was released at 20
+ns (5 ns since 6.7). A first version started the pin at 1.8 V, which drove
+the BT beta helper at the first step, before VCC had risen, and stopped
+the run at 21 ps. The tune runs start the same way with EN high and the
+pin at 1.8 V, so that the bias comes up at once. Where the kit's thermal
+network still stopped a run with a time step too small, the sign-off run
+at c0d9364 ran it again with gear integration and self-heating off. That
+second run stopped as well at ff (7 ns, at the inverted enable) and at
+ss_cold in the lower band (4 ns after release, in a mixer tail), and
+passed at ss_cold in the upper band and at ss in the upper band, where the
+first run had stopped in the VCO's follower tail 4 ns after release (its
+Vce had just been lowered to 0.45 V at ss, 3.0 V and 85 C by the tail
+drops of 3.5). The second run cost most of an hour at each of those
+corners and brought the sign-off run near its two hours, so the wakeup
+bench now makes one run with self-heating. The corners where it stopped
+were then listed as not measured with a 'tool:' reason, until 5.11 found
+the causes in the solver and in the start-up order; since then every run
+finishes (6.3). The operating_point bench takes its operating points
+without self-heating at every corner, and says so.
 
 5.8 READY one clock early
 -------------------------
@@ -922,8 +922,8 @@ routing violation, 0.801 and 0.220 ns of slack). Every one of the 30
 mismatch samples converged in both bands, and quad_error read 5.13 degrees
 in the lower band and 10.5 in the upper band. The powerdown bench read
 0.217 uA without the sequencer's gates, averaged while the band lines were
-still charging (5.5 gives the settled current). The wake-up runs are given in the
-table below.
+still charging (5.5 gives the settled current). The wake-up runs are
+given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -1224,10 +1224,10 @@ is not met, and it stays listed in signoff/pending. The settings tried to
 shorten it are those of 5.2 (trapezoidal integration, kept; xtrtol 7 and
 self-heating off in the divider chain, both rejected because they moved
 the frequency or the swings by more than a tenth of their margins) and KLU
-(kept until it stopped at ff, 5.11). At ff the new search took 15 tune runs where the sign-off run at
-f81d3d1 took 25, and LO2 ended 0.048% above its target (code 3, VTUNE
-0.728 V). The wakeup bench's limit is 300 minutes, three times the ff
-bench's time on this machine.
+(kept until it stopped at ff, 5.11). At ff the new search took 15 tune
+runs where the sign-off run at f81d3d1 took 25, and LO2 ended 0.048% above
+its target (code 3, VTUNE 0.728 V). The wakeup bench's limit is 300
+minutes, three times the ff bench's time on this machine.
 
 6.6 Sign-off run at 342304a
 ---------------------------
@@ -1333,15 +1333,15 @@ user time.
 The whole run at tt takes 46 CPU-minutes, against an aim of 30 on an idle
 core, which stays unmet and listed (wakeup_cpu_time); its cost is now the
 0.7 ps step over 90 ns of a running macro (5.2, 5.6). These runs read, in
-the upper band, after a PD release 5 ns after the supplies rise from
-zero: LO2 valid 8.39, 9.71, 8.50 and 6.79 ns after release at tt, ss,
-ss_cold and ff, READY 52.16 to 52.19 ns after release, LO2 within
-0.061% of 14.4 GHz, the smallest LO swing (differential, 50 fF on each LO
-pin) 668.6, 418.4, 716.2 and 785.2 mVpp, lv_stress at most 1.291 V, and the largest Vce 1.551 V, in an
-lo2_buffer switching pair at ff. At ss the LO2 pins now swing 418.4 mVpp,
-so function_corners is met there (381.0 mVpp at 342304a), with DIV3's
-tuned stage in place. The lower band was not run here; the sign-off run
-gives it.
+the upper band, after a PD release 5 ns after the supplies rise from zero:
+LO2 valid 8.39, 9.71, 8.50 and 6.79 ns after release at tt, ss, ss_cold
+and ff, READY 52.16 to 52.19 ns after release, LO2 within 0.061% of 14.4
+GHz, the smallest LO swing (differential, 50 fF on each LO pin) 668.6,
+418.4, 716.2 and 785.2 mVpp, lv_stress at most 1.291 V, and the largest
+Vce 1.551 V, in an lo2_buffer switching pair at ff. At ss the LO2 pins now
+swing 418.4 mVpp, so function_corners is met there (381.0 mVpp at
+342304a), with DIV3's tuned stage in place. The lower band was not run
+here; the sign-off run gives it.
 
 DIV1's layout key was tried in signoff/atrium_lo.toml, so that every row
 would run DIV1 from Magic's netlist. Run side by side on the same machine,
@@ -1382,12 +1382,13 @@ DIV1 drives, have since gone to single-device input pairs). Every other
 figure is from the schematic.
 
 A second clean-clone run, at commit 838f6cf with lo2_buffer's unit
-instances (3.7), exited 0 in 84.9 minutes and 39120 CPU-seconds, again with
-15 of 18 rows met and the same three listed. quad_error read 2.23 degrees
-in the lower band and 5.16 in the upper band, the smallest LO swing
-416.9 mVpp (differential, 50 fF on each LO pin) at ss in the upper band, lo2_image -22.69 to -25.31 dBc, and
-the whole runs cost 2816 to 2859 CPU-seconds at tt and 2530 to 2606 at ss,
-9 to 14% more than at e00b8b7 with the fourteen more HBTs.
+instances (3.7), exited 0 in 84.9 minutes and 39120 CPU-seconds, again
+with 15 of 18 rows met and the same three listed. quad_error read 2.23
+degrees in the lower band and 5.16 in the upper band, the smallest LO
+swing 416.9 mVpp (differential, 50 fF on each LO pin) at ss in the upper
+band, lo2_image -22.69 to -25.31 dBc, and the whole runs cost 2816 to 2859
+CPU-seconds at tt and 2530 to 2606 at ss, 9 to 14% more than at e00b8b7
+with the fourteen more HBTs.
 
 7 Layout
 ========
