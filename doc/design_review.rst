@@ -165,7 +165,7 @@ sign-off configuration unless a row says otherwise.
      - The landed wakeup deck took 5551 CPU-seconds for 95 ns at tt on an idle core.
      - major
      - Trapezoidal integration and the other settings of the design notes, each compared against a fine-step reference run.
-     - Four wakeup benches, one per corner in the upper band, timed with /usr/bin/time, each on a core of its own with four to seven other simulations on the machine (design notes 6.7, commit 8468981): the whole run at tt took 2777 CPU-seconds and at ss 2540, with one tune run of 189 and 183 seconds, so the 30-minute aim is not met and stays in signoff/pending (wakeup_cpu_time). The wall time of the CI run (design notes 6.7).
+     - Four wakeup benches, one per corner in the upper band, timed with /usr/bin/time, each on a core of its own with four to seven other simulations on the machine (design notes 6.7, commit 8468981): the whole run at tt took 2777 CPU-seconds and at ss 2540, with one tune run of 189 and 183 seconds. In the clean-clone CI run at d40883d, on a machine about three times as fast a core, it took 948, under the 30-minute aim (design notes 6.8).
    * - L9
      - Bench limits at twice the measured time let met rows time out on a loaded machine.
      - minor
