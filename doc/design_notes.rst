@@ -610,9 +610,8 @@ the wakeup bench prints READY's delay after release (ready_delay_ns).
 DIV3's clock followers were given resistor loads switched by DIV3_EN, to
 keep their Vce under 1.4 V. In power-down the sequencer holds DIV3_EN at
 the band, so in the upper band those loads drew 2.75 mA at ff and 85 C
-(powerdown bench), against well under a microampere without them. Each
-load switch now has a second switch in series, gated by EN, and DIV3 and
-its dummy take EN as a port.
+(powerdown bench). Each load switch now has a second switch in series,
+gated by EN, and DIV3 and its dummy take EN as a port.
 
 The band lines start low in the powerdown bench and charge toward their
 rails: at ss, 3.6 V and 85 C in the upper band LOAD_UP reads 3.471 V at
