@@ -15,27 +15,31 @@ xclampa biasa  ENB   VSS   VSS  sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p p
 xclampb biasb  MDBB  VSS   VSS  sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * ----------------------------------------------------------------------------
-* Tails, 3 units each
+* Tails, 4 units each, 1.9 mA at tt
 * ----------------------------------------------------------------------------
-xtaila  emita  biasa  degena  VSS  npn13G2 Nx=3 selft={hbt_selft}
-xdegena degena VSS    VSS     rppd w=1u l=1u m=3
-xtailb  emitb  biasb  degenb  VSS  npn13G2 Nx=3 selft={hbt_selft}
-xdegenb degenb VSS    VSS     rppd w=1u l=1u m=3
+xtaila  emita  biasa  degena  VSS  npn13G2 Nx=4 selft={hbt_selft}
+xdegena degena VSS    VSS     rppd w=1u l=1u m=4
+xtailb  emitb  biasb  degenb  VSS  npn13G2 Nx=4 selft={hbt_selft}
+xdegenb degenb VSS    VSS     rppd w=1u l=1u m=4
 
 * ----------------------------------------------------------------------------
 * Transconductor pair
 * ----------------------------------------------------------------------------
-* 1.5 mA each, fT 330 GHz (npn13G2 table, tt 27 C, 1.5 mA)
+* fT 340 GHz (npn13G2 table, tt 27 C, 1.9 mA)
 xgma    cola   basea  emita   VSS  npn13G2 Nx=1 selft={hbt_selft}
 xgmb    colb   baseb  emitb   VSS  npn13G2 Nx=1 selft={hbt_selft}
 
-* degeneration, 28 + 30 + 28 ohm, low for conversion gain
+* degeneration, 38 + 30 + 38 ohm
+* The pair's compression, not DIV3's drive, sets the third harmonic of the
+* 4.8 GHz current, and that harmonic sets the upper band's quadrature
+* error. The tails and the degeneration are sized to hold it near 1.2%
+* at tt, where 1.5 mA tails and 28 ohm left 2.3%.
 * MDB low opens the middle switch along with tail B, so that no tail A
-* current leaks through side B and the whole 1.5 mA is switched in the
-* lower band.
-xdega   emita  splita VSS     rppd w=8u l=0.6u
+* current leaks through side B and the whole tail A current is switched in
+* the lower band.
+xdega   emita  splita VSS     rppd w=8u l=0.9u
 xsplit  splita MDB    splitb  VSS  sg13_hv_nmos w=80u l=0.45u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u
-xdegb   splitb emitb  VSS     rppd w=8u l=0.6u
+xdegb   splitb emitb  VSS     rppd w=8u l=0.9u
 
 * ----------------------------------------------------------------------------
 * Input coupling and base bias
@@ -63,11 +67,17 @@ xcff    reftop ref    cap_cmim w=18.3u l=18.3u             $ 0.5 pF
 * ----------------------------------------------------------------------------
 * Switching quad
 * ----------------------------------------------------------------------------
-* four instances, 0.75 mA mean, fT 280 GHz (npn13G2 table, tt 27 C, 0.75 mA)
-xquad1  OUTP   LOP    cola    VSS  npn13G2 Nx=1 selft={hbt_selft}
-xquad2  OUTN   LON    cola    VSS  npn13G2 Nx=1 selft={hbt_selft}
-xquad3  OUTN   LOP    colb    VSS  npn13G2 Nx=1 selft={hbt_selft}
-xquad4  OUTP   LON    colb    VSS  npn13G2 Nx=1 selft={hbt_selft}
+* eight instances, 0.48 mA mean each, two in parallel at each position
+* The kit draws one mismatch sample an instance, so two units halve each
+* position's offset variance against one device of the same current.
+xquad1a OUTP   LOP    cola    VSS  npn13G2 Nx=1 selft={hbt_selft}
+xquad1b OUTP   LOP    cola    VSS  npn13G2 Nx=1 selft={hbt_selft}
+xquad2a OUTN   LON    cola    VSS  npn13G2 Nx=1 selft={hbt_selft}
+xquad2b OUTN   LON    cola    VSS  npn13G2 Nx=1 selft={hbt_selft}
+xquad3a OUTN   LOP    colb    VSS  npn13G2 Nx=1 selft={hbt_selft}
+xquad3b OUTN   LOP    colb    VSS  npn13G2 Nx=1 selft={hbt_selft}
+xquad4a OUTP   LON    colb    VSS  npn13G2 Nx=1 selft={hbt_selft}
+xquad4b OUTP   LON    colb    VSS  npn13G2 Nx=1 selft={hbt_selft}
 
 * ----------------------------------------------------------------------------
 * LC load
@@ -76,9 +86,9 @@ xquad4  OUTP   LON    colb    VSS  npn13G2 Nx=1 selft={hbt_selft}
 xindp   VCC    OUTP   inductor_q l=0.5n q=10 f0=9.6g
 xindn   VCC    OUTN   inductor_q l=0.5n q=10 f0=9.6g
 
-* 175 fF, tunes 14.4 GHz with the band switch off and the lo2_buffer input
-xtankp  OUTP   VCC    cap_cmim w=10.77u l=10.77u
-xtankn  OUTN   VCC    cap_cmim w=10.77u l=10.77u
+* 169 fF, tunes 14.4 GHz with the band switch off and the lo2_buffer input
+xtankp  OUTP   VCC    cap_cmim w=10.58u l=10.58u
+xtankn  OUTN   VCC    cap_cmim w=10.58u l=10.58u
 
 * 1.7 kohm, loaded Q 5.6 at 14.4 GHz with the lo2_buffer input
 * The lo2_buffer input has a single high-pass section and loads the tank
