@@ -7,10 +7,22 @@
 * ----------------------------------------------------------------------------
 * Bias gate
 * ----------------------------------------------------------------------------
-* The tails sit on a local copy of BS. Off, it is clamped to VSS and the
-* divider draws nothing. On, BS carries only the tail base currents.
-xmpass   bslocal  D3EN     BS       VSS   sg13_hv_nmos w=4u l=0.45u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u    $ under 6 mV drop at 85 C
-xmclamp  bslocal  D3ENB    VSS      VSS   sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* The tails sit on a local copy of BS. Off, it goes to VCC with the tail
+* emitters (off-state clamps below). On, BS carries only the tail base
+* currents.
+xmpass   bslocal  run      BS       VSS   sg13_hv_nmos w=4u l=0.45u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u    $ under 6 mV drop at 85 C
+
+* ----------------------------------------------------------------------------
+* Run gate
+* ----------------------------------------------------------------------------
+* run is high only with D3EN and EN both high. In power-down D3EN follows
+* the band, so the tails and clamps take run rather than D3EN.
+xstopp1  stop     D3EN     VCC      VCC   sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xstopp2  stop     EN       VCC      VCC   sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xstopn1  stop     EN       stack    VSS   sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xstopn2  stack    D3EN     VSS      VSS   sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xrunp    run      stop     VCC      VCC   sg13_hv_pmos w=8u l=0.45u ng=2 as=1.2p ad=2.4p ps=8.6u pd=17.2u   $ 2.2 pF of switch gates
+xrunn    run      stop     VSS      VSS   sg13_hv_nmos w=4u l=0.45u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
 * ----------------------------------------------------------------------------
 * Clock level shift
@@ -22,13 +34,15 @@ xqfn     VCC      CKN      clkn     VSS   npn13G2 Nx=1 selft={hbt_selft}
 * Resistor loads rather than BS tails, because a tail under the follower
 * would pass 1.4 V Vce at 3.6 V and 85 C. Two switches in series gate them
 * with D3EN and EN: in power-down D3EN follows the band, and the loads must
-* not draw from VCC there.
+* not draw from VCC there. The EN switch sits on top, so that in power-down
+* with D3EN high the node between them stays at VSS rather than charging
+* from VCC through the clamped follower emitter for some 100 ns.
 xrfp     clkp     foffp    VSS      rppd w=1u l=15.4u             $ 4.2 kohm, 0.5 mA at tt
 xrfn     clkn     foffn    VSS      rppd w=1u l=15.4u
-xmfp     foffp    D3EN     fenp     VSS   sg13_hv_nmos w=8u l=0.45u ng=2 as=1.2p ad=2.4p ps=8.6u pd=17.2u
-xmfn     foffn    D3EN     fenn     VSS   sg13_hv_nmos w=8u l=0.45u ng=2 as=1.2p ad=2.4p ps=8.6u pd=17.2u
-xmfpe    fenp     EN       VSS      VSS   sg13_hv_nmos w=8u l=0.45u ng=2 as=1.2p ad=2.4p ps=8.6u pd=17.2u
-xmfne    fenn     EN       VSS      VSS   sg13_hv_nmos w=8u l=0.45u ng=2 as=1.2p ad=2.4p ps=8.6u pd=17.2u
+xmfpe    foffp    EN       fenp     VSS   sg13_hv_nmos w=8u l=0.45u ng=2 as=1.2p ad=2.4p ps=8.6u pd=17.2u
+xmfne    foffn    EN       fenn     VSS   sg13_hv_nmos w=8u l=0.45u ng=2 as=1.2p ad=2.4p ps=8.6u pd=17.2u
+xmfp     fenp     D3EN     VSS      VSS   sg13_hv_nmos w=8u l=0.45u ng=2 as=1.2p ad=2.4p ps=8.6u pd=17.2u
+xmfn     fenn     D3EN     VSS      VSS   sg13_hv_nmos w=8u l=0.45u ng=2 as=1.2p ad=2.4p ps=8.6u pd=17.2u
 
 * ----------------------------------------------------------------------------
 * Master latch, transparent while CKP is high
@@ -61,7 +75,13 @@ xqmcn    mhold    clkn     mtail    VSS   npn13G2 Nx=1 selft={hbt_selft}
 * 3.0 V and -40 C.
 xrmc     mtail    mcol     VSS      rsil w=1u l=33.5u            $ 240 ohm
 xqmt     mcol     bslocal  mdeg     VSS   npn13G2 Nx=3 selft={hbt_selft}
-xrmt     mdeg     VSS      VSS      rppd w=1u l=1u m=3
+xrmt     mdeg     mreturn  VSS      rppd w=1u l=0.95u m=3          $ 314 ohm; with the switch a BS unit at ss, 1.4% under it cold
+
+* The degeneration returns to VSS through a switch, so that off the tail's
+* emitter can go to VCC with the rest of the stack; the switch then takes
+* the supply instead of the tail. At l=0.6u it leaks a fifth of what it
+* would at 0.45u in power-down (ff, 85 C).
+xmswitch mreturn  run      VSS      VSS   sg13_hv_nmos w=540u l=0.6u ng=54 as=105.6p ad=102.6p ps=581.1u pd=560.5u   $ 3.4 ohm, 5 mV at tt
 
 * ----------------------------------------------------------------------------
 * Slave latch, transparent while CKN is high
@@ -87,7 +107,8 @@ xqscn    shold    clkp     stail    VSS   npn13G2 Nx=1 selft={hbt_selft}
 * tail, 1 unit, dropped as the master's
 xrsc     stail    scol     VSS      rsil w=1u l=118u             $ 0.83 kohm
 xqst     scol     bslocal  sdeg     VSS   npn13G2 Nx=1 selft={hbt_selft}
-xrst     sdeg     VSS      VSS      rppd w=1u l=1u
+xrst     sdeg     sreturn  VSS      rppd w=1u l=0.95u
+xsswitch sreturn  run      VSS      VSS   sg13_hv_nmos w=180u l=0.6u ng=18 as=37.2p ad=34.2p ps=207.4u pd=186.8u     $ 10.3 ohm, 5 mV at tt
 
 * ----------------------------------------------------------------------------
 * Output low-pass
@@ -146,15 +167,23 @@ xlossn   ON       VCC      VSS      rppd w=1u l=12u
 * ----------------------------------------------------------------------------
 * Off-state clamps
 * ----------------------------------------------------------------------------
-* With D3EN low every emitter node goes to VCC, where the bases already are.
-xkclkp   clkp     D3EN     VCC      VCC   sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xkclkn   clkn     D3EN     VCC      VCC   sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xkmsense msense   D3EN     VCC      VCC   sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xkmhold  mhold    D3EN     VCC      VCC   sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xkmtail  mtail    D3EN     VCC      VCC   sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xkssense ssense   D3EN     VCC      VCC   sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xkshold  shold    D3EN     VCC      VCC   sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xkstail  stail    D3EN     VCC      VCC   sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* With run low every emitter, base and collector of the divider goes to
+* VCC, where the latch outputs already are, so no HBT holds the supply.
+xkclkp   clkp     run      VCC      VCC   sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xkclkn   clkn     run      VCC      VCC   sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xkmsense msense   run      VCC      VCC   sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xkmhold  mhold    run      VCC      VCC   sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xkmtail  mtail    run      VCC      VCC   sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xkssense ssense   run      VCC      VCC   sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xkshold  shold    run      VCC      VCC   sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xkstail  stail    run      VCC      VCC   sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+
+* tail bases and emitters
+xkbias   bslocal  run      VCC      VCC   sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xkmdeg   mdeg     run      VCC      VCC   sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xksdeg   sdeg     run      VCC      VCC   sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+
+* output stage
 xktail   tail     D3EN     VCC      VCC   sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * The output stage's tail also goes to VCC on EN, because in power-down
