@@ -322,9 +322,10 @@ tuned stage then takes about 2 ns to settle, so the bench runs 10 ns: at
 8 ns its FFT window still held DIV3's start at ss and read 0.010 rad where
 the settled output gives 0.0032.
 
-With DIV2's polyphase filter (3.6) in place as well, the spectrum bench
-without mismatch (signoff sim at each corner, schematic, commit 9187f04)
-reads in the upper band:
+With DIV2's polyphase filter (3.6), the mixer's repairs (4.7) and DIV3's
+off-state change (3.8) in place, the spectrum bench without mismatch
+(signoff sim at each corner, schematic, commit 2f592d5) reads in the upper
+band:
 
 .. list-table::
    :header-rows: 1
@@ -337,103 +338,116 @@ reads in the upper band:
      - image at the pins (dBc)
      - LO2 (mVpp)
    * - tt
-     - 0.0051
-     - 0.00042
-     - 0.0042
-     - 0.72
-     - -22.72
-     - 758.8
+     - 0.0050
+     - 0.00039
+     - 0.0041
+     - 0.24
+     - -22.28
+     - 754.4
    * - ss
-     - 0.0034
-     - 0.00035
-     - 0.0030
-     - 0.10
-     - -23.41
-     - 463.8
+     - 0.0045
+     - 0.00057
+     - 0.0041
+     - 0.08
+     - -23.38
+     - 456.3
    * - ff
-     - 0.0090
-     - 0.00092
-     - 0.0078
-     - -0.20
-     - -22.76
-     - 848.8
+     - 0.0088
+     - 0.00093
+     - 0.0077
+     - 0.85
+     - -22.59
+     - 841.1
    * - ss_cold
      - 0.0047
      - 0.00033
      - 0.0038
-     - -0.05
-     - -25.34
-     - 749.5
+     - 0.03
+     - -24.92
+     - 744.5
 
-The bound holds at every corner, largest at ff (0.0078 rad, 0.45 degree).
-In the lower band DIV3 is off and there is no 4.8 GHz drive; the systematic
-error there is the nominal quad_error_deg that the bench prints in both
-bands. LO2 at ss in the upper band reads 464 mVpp on this bench, against
-408 mVpp with the polyphase filter alone (3.6).
+The bound holds at every corner, largest at ff (0.0077 rad, 0.44 degree).
+The error at ff is larger than the bound because lo2_buffer limits there
+(4.7). In the lower band DIV3 is off and there is no 4.8 GHz drive; the
+bench reads under 0.01 degree there at all four corners. The bench reads
+LO2 at 10 ns, while the chain is still settling at ss: a 20 ns hand run
+of its deck at ss (commit 2d37b9e) read 448 mVpp against 462 mVpp at
+10 ns. function_corners comes from the whole-macro run, which reads the
+swing at 80 to 90 ns.
 
-The 30 fixed-seed mismatch samples at tt (signoff sim of the spectrum
-bench, schematic, commit 8468981; all 60 runs converged) read a mean of
--0.20 degree and a sigma of 0.89 in the lower band, 2.47 degrees at mean
-and three sigma, within the row's 5, and a mean of 0.55 degree and a sigma
-of 1.58 in the upper band, 5.29 degrees, which misses it. Against the
-sign-off run at 342304a (4.10 and 8.57 degrees) the polyphase filter took
-the lower band's sigma down and the tuned stage the upper band's mean. The
-upper band's sigma exceeds the lower band's by 1.3 degrees in quadrature,
-so it comes from what only the upper band uses: the mixers' transconductors
-on DIV3's 4.8 GHz drive, their loads in the upper-band setting, whose
-loaded Q of 5.4 to 5.6 turns a shift of the LC centre into phase, and the
-band's other switch states.
-
-The instances of the I path were then ranked as DIV2's were in 3.6: the
-spectrum bench at tt in the upper band, without mismatch, with one instance
-of xmixi or xlo2i changed at a time (an npn13G2 10% larger in area, the
-kit's one sigma whatever its Nx; a resistor 5% longer; a cap_cmim 1%
-wider). Against the kit's sigmas, the HBTs lead: the quads on LON moved
-LO2's quadrature by 0.43 degree each and those on LOP by 0.17, lo2_buffer's
-pair devices (one Nx=2 instance a side) by 0.36 each and its tail (one
-Nx=5) by 0.20. A tank cap_cmim moves it 1.13 degrees per 1%, but its
-sigma at 116 um2 is 0.09%, so it gives 0.10; the rsil loads give about
+With the circuits of commit 8468981, whose 30 samples read an upper-band
+sigma of 1.58 degrees, the instances of the I path were ranked as DIV2's
+were in 3.6: the spectrum bench at tt in the upper band, without mismatch,
+with one instance of xmixi or xlo2i changed at a time (an npn13G2 10%
+larger in area, the kit's one sigma whatever its Nx; a resistor 5% longer;
+a cap_cmim 1% wider). Against the kit's sigmas, the HBTs lead: the quads on
+LON moved LO2's quadrature by 0.43 degree each and those on LOP by 0.17,
+lo2_buffer's pair devices (one Nx=2 instance a side) by 0.36 each and its
+tail (one Nx=5) by 0.20. A tank cap_cmim moves it 1.13 degrees per 1%, but
+its sigma at 116 um2 is 0.09%, so it gives 0.10; the rsil loads give about
 0.07 and the small rppd about 0.08. The I and Q paths together carry about
 1.2 degrees of sigma, and the rest of the 1.58 comes from ahead of the
 mixers.
 
 lo2_buffer's pair is now two Nx=1 instances a side and its tail five Nx=1
-units, each with its own degeneration, as R5 asks of matched devices. Over
-the same 30 seeds (signoff sim, schematic, the circuits of the commit that made this change) the
-upper band reads a mean of 0.68 degree and a sigma of 1.50, 5.16 degrees,
-still over the row's 5, and the lower band 0.06 and 0.72, 2.23 degrees.
-Without mismatch at tt the upper band reads 0.73 degree, an image of
--22.69 dBc and 752.1 mVpp at the LO2 pins, 0.9% below the single devices,
-from the units' larger collector-substrate capacitance. The quads are next:
-splitting them doubles their capacitance on the polyphase filter and the
-tank, so it waits for its own runs, and quad_error stays listed in
-signoff/pending.
+units, each with its own degeneration, as R5 asks of matched devices, and
+each position of the mixers' quads is two Nx=1 instances (4.7). The 30
+fixed-seed mismatch samples at tt (signoff sim of the spectrum bench,
+schematic, commit 2f592d5; all 60 runs converged) read a mean of -0.07
+degree and a sigma of 0.90 in the lower band, 2.75 degrees at mean and
+three sigma, and a mean of -0.02 degree and a sigma of 1.62 in the upper
+band, 4.89 degrees. Both are within the row's 5, the upper band by 0.11
+degree. Added instances change the draws that the other devices get: the
+lower band's samples, which DIV3's off state hardly touches, moved by up
+to 1.6 degree each with DIV3's change. A 30-sample sigma spreads by about
+13% (R5). The same 30 seeds read 4.76 degrees in
+the upper band before DIV3's change of 3.8 (mean 0.54, sigma 1.41) and
+5.16 before the quads were split and the tails enlarged, so the upper
+band's margin is within the spread of the estimate.
 
 3.8 The off DIV3's tail Vce
 ---------------------------
 
-In the lower band DIV3 is off with D3EN low: its clamps take every emitter
-node of the latches to VCC and its tail bases to VSS, so each tail sits at
-the full supply in Vce (3.00 V at ss and ss_cold, 3.60 V at ff in the
-sign-off run at e00b8b7) with its base held at its emitter's potential.
-That is the kit's collector-emitter case with the base shorted, not the
-open-base case that its 1.6 V describes, but it breaks the rule of no
-npn13G2 above 1.6 V, and it stays listed (div3_off_vce).
+In the lower band DIV3 is off with D3EN low. Its clamps took every emitter
+node of the latches to VCC and its tail bases to VSS, so each tail sat at
+the full supply in Vce (3.00 V at ss and ss_cold, 3.60 V at ff) with its
+base held at its emitter's potential, against the rule of no npn13G2
+above 1.6 V. Clamps alone cannot share the supply across that stack: the
+latch outputs sit at VCC on their unloaded resistors, and DIV2, which runs
+in the lower band, drives the input followers, so the clock pair's
+emitters stay within about 1.4 V of VCC.
 
-Clamps alone cannot share the supply across the off stack, read from the
-top with every device off: the latch outputs sit at VCC on their unloaded
-resistors and drive the sense and hold bases, so those pairs' emitters must
-stay within about 0.5 V of VCC; the input followers are driven by DIV2,
-which runs in the lower band, so the clock pair's bases stay within about
-0.9 V of VCC and its emitters within about 1.4 V. The tail's collector
-then sits at least VCC - 1.4 V above its emitter, 2.2 V at 3.6 V. A tail
-whose emitter is lifted in the off state would meet the rule: its
-degeneration returned to VSS through a switch that D3EN opens, and the
-emitter and base then held near 1 V, which leaves about 1.2 V across the
-tail at 3.6 V. That changes the on-state tail (the switch's resistance adds
-to the degeneration and to the mirror's mismatch), so it waits for its own
-corner and mismatch runs. This was worked by reading the netlist and the
-sign-off run's operating figures; nothing was simulated for it.
+DIV3 and div3_dummy now take the whole off stack to VCC instead. A run
+gate (D3EN and EN, a thick-oxide NAND and inverter) drives every clamp,
+so the emitters, tail bases and tail emitters all go to VCC, and each
+tail's degeneration returns to VSS through an sg13_hv_nmos that run opens
+(540 um for the master's three units, 180 um for the slave and the dummy,
+l = 0.6 um, 5 mV at tt). The switches then hold the supply, and the
+degeneration is 5% shorter to keep the tail currents. The gate also
+covers power-down with D3EN high, where the old clamps, driven by D3EN
+alone, left the latch nodes floating (0.47 V between operating points at
+a gmin of 1e-12 and 1e-9). The follower loads' switches now put the EN
+switch on top, so that their middle node stays at VSS in power-down.
+
+The operating_point bench (schematic, commit 2f592d5) reads 0 V across
+every HBT of both blocks in the lower band at tt, ss, ff and ss_cold, and
+at ff with 85 C, and 1.04 to 1.13 V in the upper band, as before. The
+running tails moved by 1.2% at most. In the upper band the spectrum bench
+moved by under 0.01 degree at tt and ss and by 0.05 degree at ff. The
+power-down current at ff and 85 C rose by 2.6 nA in the upper band and
+3.2 nA in the lower, the new switches' leakage (powerdown bench, run on
+the mixer of commit 2d37b9e with this change).
+
+The change has a cost at turn-on. When run rises, the tail emitters are
+pulled down while the tail bases are still near VCC, so for about 1 ns the
+tails conduct hard (about 17 mA in the master's tail at ss, from a hand run
+of the spectrum bench's deck) and the charge of the bases lifts BS by about
+0.1 V. The wake-up runs of the sign-off run in 6.9 finished at every corner
+in both bands with this change. A band change from lower to upper on the
+running macro, where DIV1 and DIV2 run on BS, has not been run
+(band_change_run in signoff/pending). An off level near 1 V for the tail
+bases and emitters would avoid the kick but needs reference levels for the
+clock pair and the followers.
 
 4 Mixer and buffers
 ===================
@@ -455,8 +469,8 @@ in the lower band but 3.7 degrees in the upper band. The third harmonic of
 the 4.8 GHz drive (0.095 at the transconductors in that run) mixes with the
 quad's third LO harmonic onto 14.4 GHz with opposite signs in I and Q, and
 the error grows with DIV3's delay. The mixer alone, with a pure 4.8 GHz
-drive, gives 0.03 degree. The quad_error row stays open until that
-harmonic is brought down by an order of magnitude.
+drive, gives 0.03 degree. DIV3's tuned output stage (3.7) and the
+mixer's larger tails (4.7) brought that harmonic down.
 
 4.3 Lower-band loaded Q
 -----------------------
@@ -517,6 +531,42 @@ off collector leaks about 10 nA, so rppd bleeders to VCC sized by the
 number of collectors on each node (74 kohm a collector) now hold every such
 node within 0.83 mV. They carry 11 to 29 uA while running, taken from the
 tail current they sit on.
+
+4.7 Transconductor compression and the upper band's quadrature
+--------------------------------------------------------------
+
+With DIV3's harmonics at the transconductor bases held under their bound
+(3.7), the upper band still read 0.72 degree of systematic quadrature error
+at tt. The pair's own compression was the larger source. With 1.5 mA tails
+and 28 ohm on each side of the bridge, the 0.26 V drive took the
+differential collector current to 80% of its limit, and its third harmonic
+was 2.3% of the fundamental against the drive's 0.5% (a hand run of the
+spectrum bench's deck at tt with the pair's collector currents saved). That
+harmonic mixes with the quads' third LO harmonic as the drive's does (4.2).
+The tails are now four units (1.9 mA at tt) and the bridge resistors 38
+ohm, which bring the current's third harmonic to 1.2% and the error to 0.23
+degree at the same LO2 swing (spectrum bench at tt, schematic, commit
+063425d), for 1.9 mA more from VCC in the upper band. Both quads' positions
+are now two unit instances, so each position's mismatch variance is halved,
+and the tank capacitors went from 175 to 169 fF to take back the units'
+capacitance (the loads centre at 9.63 and 14.40 GHz, mixer_load bench at
+tt, commit 063425d).
+
+The spectrum bench (schematic, commit 2f592d5) now reads 0.24, 0.08, 0.85
+and 0.03 degree at tt, ss, ff and ss_cold. At ff the error comes from
+lo2_buffer rather than the mixer: a hand run of the bench's deck at ff
+(commit 063425d) reads -0.08 degree at the mixer outputs and 0.85 at the
+pins. The buffer limits at ff (4.5), and the image and the mixer's 24 GHz
+tone, -22 and -24 dBc at its input there, mix onto 14.4 GHz in its pair
+with the opposite rotation between I and Q. The old pair's compression
+had cancelled most of this at ff (-0.20 degree at commit 2d37b9e). No row
+judges the systematic error away from tt, and at ff it stands over the
+0.5 degree aimed at in 3.7.
+
+The unit quads add about 6 fF of HBT junction to each LC node, so
+cap_cmim falls from about 81% of the upper-band node to about 78.5%,
+under the 80% that the architecture's mixer budget asks for. The
+junctions' mismatch is part of the samples in 3.7.
 
 5 Benches
 =========
@@ -1342,13 +1392,25 @@ swing 418.4 mVpp, so function_corners is met there (381.0 mVpp at
 342304a), with DIV3's tuned stage in place. The lower band was not run
 here; the sign-off run gives it.
 
-DIV1's layout key was tried in signoff/atrium_lo.toml, so that every row
-would run DIV1 from Magic's netlist. Run side by side on the same machine,
-the spectrum bench at tt took 209 CPU-seconds with it against 151 from the
-schematic (its netlist holds 619 capacitors and 62 resistor segments), and
-div1_range at ss overran its 4-minute limit. A third more in the whole
-runs would not fit CI's two hours, so the key waits (div1_in_macro in
-signoff/pending).
+DIV1's layout key has been tried twice in signoff/atrium_lo.toml, so that
+every row would run DIV1 from Magic's capacitance-only netlist. That
+netlist holds 619 capacitors, 441 of them on 62 nets that touch no
+device (each tied off through 1e15 ohm), and
+62 resistor segments where the schematic has 22 resistors. On the slower
+machine the spectrum bench at tt took 209 CPU-seconds with it against 151
+from the schematic, and div1_range at ss overran its 4-minute limit. On
+the machine of 6.8, with the mixer of commit 063425d, the spectrum bench
+took 64 CPU-seconds against 46, and div1_range at ss 94 seconds (571.6
+mVpp), which would fit. But the whole-macro run at tt in the upper band
+stopped at 13.6 ns with a time step too small in one of the extracted
+HBTs, while the same run from the schematic finished (with DIV3's change
+of 3.8 as well, the extracted runs at tt and ss finished), and the
+operating_point bench at ff, 3.6 V and 85 C in the upper band did not
+finish within its 3 minutes. The benches switch the HBTs' self-heating
+with hbt_selft, and Magic's netlist carries no such parameter, so its
+HBTs keep the kit's self-heating where the benches turn it off. The key
+waits for a netlist that passes hbt_selft to the extracted devices
+(div1_in_macro in signoff/pending).
 
 6.8 Sign-off run at e00b8b7
 ---------------------------
@@ -1443,19 +1505,21 @@ div1_in_macro).
 =================
 
 The locked corners pair slow process with 3.0 V and fast process with
-3.6 V and -40 C. Each block's shortest bench was run once more, outside CI,
-at the crossings that the specification's ranges allow, defined in
+3.6 V and -40 C. Each block's shortest bench was also run once, outside
+CI, at the crossings that the specification's ranges allow, defined in
 signoff/crossed/atrium_lo_crossed.toml: slow process cold at 3.6 V (slow
 cold at 3.0 V is the locked ss_cold), fast process hot at both supply
 ends, and passives and HBTs at one extreme with the MOS devices at the
-other, at 3.3 V and 27 C. Every run is `signoff sim` on the schematic with
-the circuits and benches of commit 866272b, one corner each, without
-mismatch. The powerdown bench
-holds its own 85 C at every crossing, as its row does, and its column
-comes from the runs at commit 156fdd6, averaged over 50 to 60 ns once the
-band lines have settled (5.5). LO2 swings are differential peak-to-peak
-with 50 fF on each LO pin, the load of every bench. The table below gives
-the figures.
+other, at 3.3 V and 27 C. Every run is `signoff sim`, one corner each,
+without mismatch. The chain's benches (spectrum in both bands,
+operating_point in both bands, mixer_load and powerdown) ran on the
+schematic with the circuits of commit 2f592d5. bias_loop, vco_startup and
+div1_range ran with the circuits of commit 063425d and DIV1's layout key
+added for that run, so DIV1 is Magic's extracted netlist there. The
+powerdown bench holds its own 85 C at every crossing, as its row does,
+and averages over 50 to 60 ns (5.5). LO2 swings are differential
+peak-to-peak with 50 fF on each LO pin, the load of every bench. The
+table below gives the figures.
 
 .. list-table::
    :header-rows: 1
@@ -1463,77 +1527,72 @@ the figures.
    * - Crossing
      - bias loop (deg)
      - vco_startup
-     - div1_range (mVpp)
+     - div1_range, extracted (mVpp)
      - lo2_image (dBc)
      - LO2 swing, upper and lower (mVpp)
-     - largest Vce (V)
+     - largest Vce, upper and lower band (V)
      - power-down, no sequencer (uA)
    * - ss, wcs, 3.6 V, -40 C
      - 79.5
      - 2.608
-     - 760.2
-     - -25.1
-     - 749, 754
-     - 1.427
-     - 0.040
+     - 744.4
+     - -24.7
+     - 803, 917
+     - 1.427, 1.774
+     - 0.038
    * - ff, bcs, 3.0 V, 85 C
      - 74.2
      - 2.523
-     - 664.0
-     - -23.1
-     - 570, 552
-     - 1.217
-     - 0.057
+     - 652.0
+     - -21.7
+     - 660, 676
+     - 1.217, 1.667
+     - 0.059
    * - ff, bcs, 3.6 V, 85 C
      - 73.6
      - 2.530
-     - 689.0
-     - -22.8
-     - 588, 579
-     - 1.393
-     - 0.057
+     - 676.8
+     - -21.2
+     - 687, 708
+     - 1.393, 2.057
+     - 0.060
    * - MOS ff, passives and HBTs wcs
      - 78.9
      - 2.522
-     - 724.5
-     - -24.2
-     - 575, 663
-     - 1.375
-     - 0.062
+     - 698.9
+     - -24.3
+     - 638, 808
+     - 1.375, 1.757
+     - 0.064
    * - MOS ss, passives and HBTs bcs
      - 75.7
      - 2.604
-     - 672.5
-     - -22.6
-     - 674, 600
-     - 1.277
-     - 0.017
+     - 667.4
+     - -21.5
+     - 756, 740
+     - 1.277, 1.734
+     - 0.016
 
 Every block works at every crossing, and every row that these benches
-judge is met there. vco_tuning, run at the two mixed crossings, puts the
-VCO at 38.4 GHz at 20.8% of VTUNE (code 0) and at 74.0% (code 3); at the
-other three the core's small-signal frequency range lies inside the span
-of the locked corners, so it was not run there. The mixer loads centre at
-9.19 to 10.14 GHz (loaded Q 3.8 to 4.2) and 13.86 to 15.07 GHz (Q 5.3 to
-5.9). The largest Vce, 1.427 V, is DIV1's clock follower at ss, 3.6 V and
--40 C, from the operating_point bench, which runs without self-heating.
-With self-heating on, the whole macro's operating point at ff, 3.6 V and
-85 C now converges: ngspice reports once that the thermal limiting
-function received NaN during the iterations, and the final point reads
-51.5 mA and a largest Vce of 1.385 V, with no NaN among its figures.
+judge is met there. The image's margin is smallest with fast HBTs (1.2 dB
+at ff, 3.6 V and 85 C). The analog power-down current is 0.016 to 0.064
+uA, under the 0.5 uA share that the budget gives the analog side; the
+locked row is judged at ff and 85 C and waits for the sequencer's gates
+(signoff/pending, pd_current). The mixer loads centre at 9.19 to 10.14
+GHz (loaded Q 3.8 to 4.2) and 13.85 to 15.06 GHz (Q 5.3 to 5.8). In the
+upper band the largest Vce, 1.427 V, is DIV1's clock follower at ss, 3.6 V
+and -40 C. In the lower band every crossing exceeds 1.6 V in the mixers'
+off tail B, up to 2.06 V at ff, 3.6 V and 85 C, as at the locked corners
+(signoff/pending, mixer_off_vce). vco_tuning, run at the two mixed
+crossings with the circuits of commit 866272b, put the VCO at 38.4 GHz at
+20.8% of VTUNE (code 0) and at 74.0% (code 3); at the other three the
+core's small-signal frequency range lies inside the span of the locked
+corners, so it was not run there. With self-heating on, the whole macro's
+operating point at ff, 3.6 V and 85 C converged at commit 866272b
+(51.5 mA, largest Vce 1.385 V); ngspice reported once that the thermal
+limiting function received NaN during the iterations.
 
-One finding remained from these runs: the upper band's systematic
-quadrature error read 2.5 to 3.7 degrees at the crossings, as at the
-locked corners, open under quad_error. The analog power-down current is
-0.017 to 0.062 uA at the five crossings, under the 0.5 uA share that the
-budget gives the analog side; the locked row is judged at ff and 85 C and
-waits for the sequencer's gates (signoff/pending, pd_current).
-
-After DIV3's tuned output stage (3.7) and DIV2's polyphase filter (3.6)
-went into the macro, the spectrum bench was run again at the five
-crossings, in the upper band, without mismatch (signoff sim with
-signoff/crossed/atrium_lo_crossed.toml, schematic, commit 9187f04). The
-lower band and the other benches were not run again.
+The upper band's quadrature at the crossings, from the same spectrum runs:
 
 .. list-table::
    :header-rows: 1
@@ -1541,35 +1600,23 @@ lower band and the other benches were not run again.
    * - Crossing
      - 2·h3/3 + 2·h5 (rad)
      - quadrature (deg)
-     - lo2_image (dBc)
-     - LO2 (mVpp)
    * - ss, 3.6 V, -40 C
      - 0.0040
-     - -0.06
-     - -25.1
-     - 810.7
+     - 0.02
    * - ff, 3.0 V, 85 C
      - 0.0062
-     - -0.50
-     - -22.0
-     - 655.9
+     - -0.03
    * - ff, 3.6 V, 85 C
      - 0.0064
-     - -0.64
-     - -21.5
-     - 686.8
+     - -0.02
    * - MOS ff, passives and HBTs wcs
-     - 0.0035
-     - -0.07
-     - -24.6
-     - 643.8
+     - 0.0037
+     - 0.05
    * - MOS ss, passives and HBTs bcs
      - 0.0069
-     - -0.45
-     - -21.8
-     - 754.0
+     - 0.30
 
-The drive harmonics' bound stays under 0.0087 rad and the image under
--20 dBc at every crossing, so the upper band's systematic error, the first
-of the two findings above, is mended there as at the locked corners; the
-image's margin is smallest with fast HBTs (1.5 dB at ff, 3.6 V and 85 C).
+The drive harmonics' bound stays under 0.0087 rad and the systematic
+error under 0.5 degree at every crossing. In the lower band the error is
+under 0.01 degree at every crossing.
+

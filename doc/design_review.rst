@@ -34,7 +34,7 @@ covers the finding, and says where that run has not been made yet.
      - Upper band, tt: DIV3's clock pairs load DIV2 I alone, moving its edges by about 1.3 ps, 4.6 degrees at 9.6 GHz.
      - blocker
      - div3_dummy on DIV2 Q, biased and gated as DIV3, and a copied route.
-     - quad_error in both bands, and the systematic error printed by the spectrum bench without mismatch: 0.02 degree in the lower band and 3.7 degrees in the upper band at tt, where S1 held, and -0.20 to 0.72 degree in the upper band over the four corners with DIV3's tuned stage (design notes 3.7).
+     - quad_error in both bands, and the systematic error printed by the spectrum bench without mismatch: 0.02 degree in the lower band and 3.7 degrees in the upper band at tt, where S1 held, and 0.03 to 0.85 degree in the upper band over the four corners with DIV3's tuned stage and the mixer's repairs (schematic, commit 2f592d5, design notes 3.7 and 4.7).
    * - R4
      - ss with loaded Q 4: the LC centre falls to 13.7 GHz and the RC corner to 5.7 GHz, and a CML latch output carries a third harmonic of 0.26. Total -20.0 dBc.
      - major
@@ -44,7 +44,7 @@ covers the finding, and says where that run has not been made yet.
      - One large clock pair in DIV2 gives 0.74 degree of sigma alone, and a 30-sample estimate of sigma spreads 13%, so about 30% of seed sets fail.
      - major
      - Matched devices are four separate instances, DIV2's clock is at least 600 mVpp, rppd in the RC sections is at least 20 um2.
-     - quad_error, 30 samples, both bands, and the div2_mismatch bench's 30 fixed-seed samples at tt (design notes 3.6): DIV2's error at the quads is 1.33 degrees at mean and three sigma behind the RC polyphase filter, against 3.92 before. The filter nulls the pairs' mismatch, so DIV2's pairs went back to single devices, a departure from the four-instance fix that this 30-sample run stands for; no row reads the bench yet, and it was run outside the sign-off configuration. lo2_buffer's pair and tail, ranked second after the mixers' quads in the upper band, are now unit instances (design notes 3.7); the quads are still one device each.
+     - quad_error, 30 samples, both bands, and the div2_mismatch bench's 30 fixed-seed samples at tt (design notes 3.6): DIV2's error at the quads is 1.33 degrees at mean and three sigma behind the RC polyphase filter, against 3.92 before. The filter nulls the pairs' mismatch, so DIV2's pairs went back to single devices, a departure from the four-instance fix that this 30-sample run stands for; no row reads the bench yet, and it was run outside the sign-off configuration. lo2_buffer's pair and tail and each position of the mixers' quads are now unit instances, and quad_error reads 2.75 degrees in the lower band and 4.89 in the upper band at mean and three sigma (30 samples at tt, schematic, commit 2f592d5, design notes 3.7), the upper band 0.11 degree inside the row, less than the 13% spread of the estimate.
    * - R6
      - A BAND edge in the 20 ns before READY's edge lets READY rise over an LO2 that is changing band.
      - major
@@ -99,8 +99,8 @@ in the same form.
    * - S1
      - Upper band, tt, third harmonic 0.07 at the transconductors: the quads' third harmonic mixes with it onto 14.4 GHz with opposite signs in I and Q, giving up to 2.7 degrees of systematic quadrature error, depending on DIV3's delay.
      - major
-     - Held: the spectrum bench read 3.7 degrees of systematic error in the upper band at tt and 0.02 degree in the lower band. DIV3 now drives the mixers through a linear stage tuned to 4.8 GHz behind its RC sections (design notes 3.7), which brings h3 at the transconductor bases to 0.0034 to 0.0090.
-     - The spectrum bench without mismatch at tt, ss, ff and ss_cold, schematic, commit 9187f04: 2·h3/3 + 2·h5 of 0.0030 to 0.0078 rad and a quadrature error of -0.20 to 0.72 degree in the upper band (design notes 3.7); quad_error with 30 samples in both bands in the sign-off run.
+     - Held: the spectrum bench read 3.7 degrees of systematic error in the upper band at tt and 0.02 degree in the lower band. DIV3 now drives the mixers through a linear stage tuned to 4.8 GHz behind its RC sections (design notes 3.7), which brings h3 at the transconductor bases to 0.0045 to 0.0088. The pair's own compression then set most of what remained (2.3% of third harmonic in its current at tt), so its tails went from 1.5 to 1.9 mA and its degeneration from 28 to 38 ohm (design notes 4.7).
+     - The spectrum bench without mismatch at tt, ss, ff and ss_cold, schematic, commit 2f592d5: 2·h3/3 + 2·h5 of 0.0038 to 0.0077 rad and a quadrature error of 0.03 to 0.85 degree in the upper band, the largest at ff, where lo2_buffer's limiting sets it (design notes 3.7 and 4.7); quad_error with 30 samples in both bands in the sign-off run.
    * - S2
      - No bench changes band on the running transistor circuit, so a late DIV3 start or a wrong READY goes unseen.
      - major
@@ -140,7 +140,7 @@ sign-off configuration unless a row says otherwise.
      - Operating point of the running macro: beta helpers at a Vce of 2.28 to 2.57 V, reference diodes at 1.57 to 1.72 V, and CML tails at 1.55 to 1.58 V at tt with 3.6 V, against a vce_max of 1.6 V.
      - major
      - Collectors returned below VCC, cascodes or drops, so that no npn13G2 passes 1.6 V and none whose base hangs on a line passes 1.4 V.
-     - vce_max_v and the largest Vce of each block, printed by the wakeup bench, and the operating points in the design notes.
+     - vce_max_v and the largest Vce of each block, printed by the wakeup bench, and the operating_point bench in both bands. In the lower band the off DIV3 now holds 0 V across every HBT (design notes 3.8); the mixers' off tail B reads 1.64 to 2.06 V at the corners and crossings (schematic, commit 2f592d5) and is listed in signoff/pending (mixer_off_vce).
    * - L4
      - One VTUNE and one code at every corner left the VCO at 36.69 GHz at ss, so the chain was judged 4.5% off its frequency.
      - major
@@ -185,7 +185,7 @@ sign-off configuration unless a row says otherwise.
      - Upper band, tt, no mismatch: the drive's fifth harmonic mixes with the quads' fundamental onto 14.4 GHz, up to 2·h5 rad, and a 14.4 GHz trap small enough to hold h3 at ss and ff lifts h5 to 0.04 to 0.11.
      - blocker
      - 2·h3/3 + 2·h5 under 0.0087 rad at every corner, from a linear stage tuned to 4.8 GHz with a loaded Q of about 6.7 behind DIV3's two RC sections; no trap (design notes 3.7).
-     - h3, h5 and 2·h3/3 + 2·h5 printed by the spectrum bench at every corner in the upper band, where DIV3 runs: 0.0030 to 0.0078 rad (schematic, commit 9187f04, design notes 3.7). In the lower band DIV3 is off and the bench prints the nominal quadrature error.
+     - h3, h5 and 2·h3/3 + 2·h5 printed by the spectrum bench at every corner in the upper band, where DIV3 runs: 0.0038 to 0.0077 rad (schematic, commit 2f592d5, design notes 3.7). In the lower band DIV3 is off and the bench prints the nominal quadrature error.
    * - M2
      - The CPU table added up to about 530 CPU-minutes, so CI needs eight cores, and the band-change run fed no row.
      - blocker on small machines
@@ -199,7 +199,7 @@ sign-off configuration unless a row says otherwise.
    * - M4
      - A lower-band loaded Q of 5 needs a band switch of about 13 ohm, whose off capacitance brings cap_cmim from 89% to about 80% of the upper-band node.
      - major
-     - The switch is 102 um wide (13.9 ohm at tt), its 33 fF of off capacitance is taken out of the upper-band cap_cmim, which stays at about 81% of each node with HBT junctions at 2.3% (design notes 4.3).
+     - The switch is 102 um wide (13.9 ohm at tt), its 33 fF of off capacitance is taken out of the upper-band cap_cmim, which was then about 81% of each node with HBT junctions at 2.3% (design notes 4.3). The mixers' quads in unit instances (design notes 4.7) add about 6 fF of junction a node and bring cap_cmim to about 78.5%, under the plan's 80%.
      - lo2_image at every corner and function_corners in the sign-off run; the mixer_load bench's loaded Q (4.24 at tt, 3.61 at ss and 4.89 at ff in the lower band, 5.4 to 5.6 in the upper band), run outside the sign-off configuration.
    * - M5
      - ss_cold, PD high: the power-down IREF path's switch was the same weak hv NMOS, so the pin rose to the source's 2.3 V compliance.
