@@ -664,13 +664,18 @@ the band, so in the upper band those loads drew 2.75 mA at ff and 85 C
 gated by EN, and DIV3 and its dummy take EN as a port.
 
 The band lines start low in the powerdown bench and charge toward their
-rails: at ss, 3.6 V and 85 C in the upper band LOAD_UP reads 3.471 V at
-20 ns, 3.574 V at 30 ns and 3.599 V at 50 ns (the bench's deck of commit
-156fdd6 run by hand with these probes added). The bench therefore runs
-60 ns and averages the current over the last 10 ns, once the lines have
-settled. It reads 0.057 uA at ff and 85 C, of which 0.015 uA from VCC and
-0.042 uA from VDDL, without the sequencer's gates (powerdown bench at
-commit 156fdd6, schematic, sequencer in co-simulation).
+rails: at ss, 3.6 V and 85 C in the upper band LOAD_UP reads 3.471 V at 20
+ns, 3.574 V at 30 ns and 3.599 V at 50 ns (the bench's deck of commit
+156fdd6 run by hand with these probes added). The bench therefore runs 60
+ns and averages the current over the last 10 ns, once the lines have
+settled. Without the sequencer's gates it reads 0.060 uA at ff and 85 C, of
+which 0.018 uA from VCC and 0.042 uA from VDDL (sign-off run at ed2816a,
+schematic, sequencer in co-simulation). DIV3's off-state switches (3.8) add
+3 nA of that; the bench read 0.057 uA at commit 156fdd6. Most of the VCC
+part is still settling: the nodes between the follower load switches charge
+by a few mV in 10 ns at 50 ns, and an operating point of the bench's deck
+at ff and 85 C (by hand, with the mixer of commit 2d37b9e and this DIV3)
+gives 4.5 nA from VCC.
 
 5.6 Tune runs on their own time step
 ------------------------------------
@@ -1269,7 +1274,7 @@ bench's total is user and system time of the whole command.
      - 97.9
 
 The whole run at tt takes 42 CPU-minutes, so the aim of 30 on an idle core
-is not met, and it stays listed in signoff/pending. The settings tried to
+was not met, and it was listed in signoff/pending. The settings tried to
 shorten it are those of 5.2 (trapezoidal integration, kept; xtrtol 7 and
 self-heating off in the divider chain, both rejected because they moved
 the frequency or the swings by more than a tenth of their margins) and KLU
@@ -1394,23 +1399,22 @@ here; the sign-off run gives it.
 
 DIV1's layout key has been tried twice in signoff/atrium_lo.toml, so that
 every row would run DIV1 from Magic's capacitance-only netlist. That
-netlist holds 619 capacitors, 441 of them on 62 nets that touch no
-device (each tied off through 1e15 ohm), and
-62 resistor segments where the schematic has 22 resistors. On the slower
-machine the spectrum bench at tt took 209 CPU-seconds with it against 151
-from the schematic, and div1_range at ss overran its 4-minute limit. On
-the machine of 6.8, with the mixer of commit 063425d, the spectrum bench
-took 64 CPU-seconds against 46, and div1_range at ss 94 seconds (571.6
-mVpp), which would fit. But the whole-macro run at tt in the upper band
-stopped at 13.6 ns with a time step too small in one of the extracted
-HBTs, while the same run from the schematic finished (with DIV3's change
-of 3.8 as well, the extracted runs at tt and ss finished), and the
-operating_point bench at ff, 3.6 V and 85 C in the upper band did not
-finish within its 3 minutes. The benches switch the HBTs' self-heating
-with hbt_selft, and Magic's netlist carries no such parameter, so its
-HBTs keep the kit's self-heating where the benches turn it off. The key
-waits for a netlist that passes hbt_selft to the extracted devices
-(div1_in_macro in signoff/pending).
+netlist holds 619 capacitors, 441 of them on 62 nets that touch no device
+(each tied off through 1e15 ohm), and 62 resistor segments where the
+schematic has 22 resistors. On the slower machine the spectrum bench at tt
+took 209 CPU-seconds with it against 151 from the schematic, and div1_range
+at ss overran its 4-minute limit. On the machine of the run at d40883d
+(6.8), with the mixer of commit 063425d, the spectrum bench took 64 CPU-
+seconds against 46, and div1_range at ss 94 seconds (571.6 mVpp), which
+would fit. But the whole-macro run at tt in the upper band stopped at 13.6
+ns with a time step too small in one of the extracted HBTs, while the same
+run from the schematic finished (with DIV3's change of 3.8 as well, the
+extracted runs at tt and ss finished), and the operating_point bench at ff,
+3.6 V and 85 C in the upper band did not finish within its 3 minutes. The
+benches switch the HBTs' self-heating with hbt_selft, and Magic's netlist
+carries no such parameter, so its HBTs keep the kit's self-heating where
+the benches turn it off. The key waits for a netlist that passes hbt_selft
+to the extracted devices (div1_in_macro in signoff/pending).
 
 6.8 Sign-off run at e00b8b7
 ---------------------------
@@ -1435,7 +1439,7 @@ upper band, no lv device saw more than 1.292 V, LO2 ended within 0.060% of
 its target frequency, and lo2_image read -22.72 to -25.34 dBc over the four
 corners. quad_error reads 2.47 degrees in the lower band, met, and 5.29 in
 the upper band, missed (3.7). In the lower band the off DIV3's tail reads
-up to 3.60 V of Vce at ff (div3_off_vce in signoff/pending); in the upper
+up to 3.60 V of Vce at ff (listed then, repaired in 3.8); in the upper
 band the largest Vce is 1.551 V, an lo2_buffer switching pair at ff. The
 drawn DIV1 ended SIGNOFF PASS, with div1_range at 571.6 mVpp on its
 extracted netlist at ss (507.8 mVpp at 342304a; DIV2 and its dummy, which
@@ -1461,6 +1465,33 @@ CPU-seconds), and the whole runs took 948 to 957 CPU-seconds at tt, 837 to
 of its own beside the other seven. The whole run at tt is thus under the
 30 CPU-minutes aimed at on that machine; CPU figures in these notes hold
 for the machine of the run that they name.
+
+6.9 Sign-off run at ed2816a
+---------------------------
+
+A clean-clone run of `.ci/run` at commit ed2816a (HOME empty, the shared
+folder copied beside the clone, eight cores, nothing else running), with
+the mixer's repairs (4.7) and DIV3's off state (3.8), exited 0 in 33.1
+minutes of wall time and 15508 CPU-seconds. The macro's configuration
+ended SIGNOFF OPEN with 16 of 18 rows met; the two that failed,
+pd_current and model_image, are listed in signoff/pending. quad_error
+read 2.75 degrees in the lower band and 4.89 in the upper band, both met
+(3.7). signoff/div1.toml ended SIGNOFF PASS, the tests passed and both
+planted faults were caught.
+
+The whole-macro wake-up runs finished at every corner in both bands.
+After a PD release 5 ns after the supplies rise from zero, LO2 was valid
+6.78 to 9.78 ns after release (the latest at ss in the upper band), READY
+rose 52.16 to 52.19 ns after release, and LO2 ended within 0.052% of its
+target. The smallest LO swing was 668.6 mVpp at tt and 417.7 mVpp at ss
+in the upper band, the macro drew 183.6 mW at tt in the upper band (177.2
+before the mixers' larger tails), and no lv device saw more than 1.292 V.
+The largest Vce was 1.560 V in the upper band, an lo2_buffer pair at ff,
+and 1.655 V in the lower band, a mixer's off tail B at ff (mixer_off_vce
+in signoff/pending). Every corner and band took one tune run (59 to 77
+CPU-seconds), and the whole runs took 1120 to 1129 CPU-seconds at tt, 940
+to 979 at ss, 1261 to 1270 at ss_cold and 1397 to 1421 at ff, about 15%
+more than at d40883d with the added instances.
 
 7 Layout
 ========

@@ -26,7 +26,7 @@ The analog blocks run from VCC, 3.0 to 3.6 V, and the sequencer and the low side
 
 ## Results
 
-A clean-clone run of `.ci/run` at commit d40883d exited 0 in 29 minutes on eight cores, within the two hours that CI is allowed. The macro's configuration ended SIGNOFF OPEN: 15 of the 18 rows passed, and the three that did not (pd_current, quad_error in the upper band, model_image) are listed in `signoff/pending`. The drawn DIV1 ended SIGNOFF PASS, with div1_range at 571.6 mVpp on its extracted netlist at ss. Every other figure comes from a schematic simulation. The wake-up runs of the whole macro with the co-simulated sequencer finished at all four corners in both bands. After a PD release 5 ns after the supplies rise from zero, LO2 was valid 6.8 to 9.7 ns after release, against 60 ns, and READY rose 52.2 ns after release. The smallest LO1 or LO2 swing, differential peak-to-peak, with 50 fF on each LO pin, was 668.6 mVpp at tt and 416.9 mVpp at ss in the upper band, against 400 mVpp, and the upper-band image was -22.7 dBc or better. The LO figures hold for that load: a heavier load lowers the swing and raises the image. The macro drew 177.2 mW at tt in the upper band, no lv device saw more than 1.29 V, and LO2 ended within 0.060% of its target frequency. The LO2 quadrature error, mean and three sigma of 30 mismatch samples, is 2.23 degrees in the lower band and 5.16 in the upper band, against 5. The design notes (sections 3 and 5 to 8) give the runs in full.
+A clean-clone run of `.ci/run` at commit ed2816a exited 0 in 33 minutes on eight cores, within the two hours that CI is allowed. The macro's configuration ended SIGNOFF OPEN: 16 of the 18 rows passed, and the two that did not (pd_current, which waits for the sequencer's gates, and model_image) are listed in `signoff/pending`. The drawn DIV1 ended SIGNOFF PASS, with div1_range at 571.6 mVpp on its extracted netlist at ss. Every other figure comes from a schematic simulation. The wake-up runs of the whole macro with the co-simulated sequencer finished at all four corners in both bands. After a PD release 5 ns after the supplies rise from zero, LO2 was valid 6.8 to 9.8 ns after release, against 60 ns, and READY rose 52.2 ns after release. The smallest LO1 or LO2 swing, differential peak-to-peak, with 50 fF on each LO pin, was 668.6 mVpp at tt and 417.7 mVpp at ss in the upper band, against 400 mVpp, and the upper-band image was -22.3 dBc or better. The LO figures hold for that load: a heavier load lowers the swing and raises the image. The macro drew 183.6 mW at tt in the upper band, no lv device saw more than 1.29 V, and LO2 ended within 0.052% of its target frequency. The LO2 quadrature error, mean and three sigma of 30 mismatch samples, is 2.75 degrees in the lower band and 4.89 in the upper band, against 5. The design notes (sections 3 to 8) give the runs in full.
 
 ## Tools
 
@@ -40,9 +40,9 @@ On a fresh machine, each command below does its own set-up.
 |---|---|
 | `bash .ci/run` | installs the packages, builds the sequencer, runs the tests and `signoff run` on every configuration, and prints the open items |
 | `make layout` | draws DIV1 into `build/layout/div1.gds`; `make figures` redraws `doc/figures/div1_layout.png` from it |
-| `make main` | searches the VCO's coarse code and tune voltage for 38.4 GHz at the typical corner, runs the whole-macro wake-up there in the upper band (about 17 CPU-minutes on the machine of the run at d40883d, 50 on the slower one of 838f6cf), prints its figures and writes `doc/figures/wakeup_lo2.png` |
+| `make main` | searches the VCO's coarse code and tune voltage for 38.4 GHz at the typical corner, runs the whole-macro wake-up there in the upper band (about 20 CPU-minutes on the machine of the run at ed2816a, 50 on the slower one of 838f6cf), prints its figures and writes `doc/figures/wakeup_lo2.png` |
 
-`make check` is the test command that `.ci/run` calls once the packages are in place. `signoff` runs one simulation a core, and the eight whole-macro wake-up runs dominate its time, so CI needs eight cores to finish within its two hours (29 minutes at d40883d; 85 minutes at 838f6cf, on a machine whose cores ran the simulations about three times slower).
+`make check` is the test command that `.ci/run` calls once the packages are in place. `signoff` runs one simulation a core, and the eight whole-macro wake-up runs dominate its time, so CI needs eight cores to finish within its two hours (33 minutes at ed2816a; 85 minutes at 838f6cf, on a machine whose cores ran the simulations about three times slower).
 
 ## Layout of the repository
 
