@@ -398,12 +398,12 @@ degree and a sigma of 0.90 in the lower band, 2.75 degrees at mean and
 three sigma, and a mean of -0.02 degree and a sigma of 1.62 in the upper
 band, 4.89 degrees. Both are within the row's 5, the upper band by 0.11
 degree. Added instances change the draws that the other devices get: the
-lower band's samples, which DIV3's off state hardly touches, moved by up
-to 1.6 degree each with DIV3's change. A 30-sample sigma spreads by about
-13% (R5). The same 30 seeds read 4.76 degrees in
-the upper band before DIV3's change of 3.8 (mean 0.54, sigma 1.41) and
-5.16 before the quads were split and the tails enlarged, so the upper
-band's margin is within the spread of the estimate.
+lower band's samples, which DIV3's off state hardly touches, moved by up to
+1.6 degree each with DIV3's change. A 30-sample sigma spreads by about 13%
+(R5). The same 30 seeds read 4.76 degrees in the upper band before DIV3's
+change of 3.8 (mean 0.54, sigma 1.41) and 5.16 before the quads were split
+and the tails enlarged, so the upper band's margin is within the spread of
+the estimate.
 
 3.8 The off DIV3's tail Vce
 ---------------------------
@@ -431,12 +431,12 @@ switch on top, so that their middle node stays at VSS in power-down.
 
 The operating_point bench (schematic, commit 2f592d5) reads 0 V across
 every HBT of both blocks in the lower band at tt, ss, ff and ss_cold, and
-at ff with 85 C, and 1.04 to 1.13 V in the upper band, as before. The
-running tails moved by 1.2% at most. In the upper band the spectrum bench
-moved by under 0.01 degree at tt and ss and by 0.05 degree at ff. The
-power-down current at ff and 85 C rose by 2.6 nA in the upper band and
-3.2 nA in the lower, the new switches' leakage (powerdown bench, run on
-the mixer of commit 2d37b9e with this change).
+at ff with 85 C, and 1.02 to 1.13 V in the upper band. Run with the mixer
+of commit 2d37b9e before and after this change, the running tails moved
+by 1.2% at most, the spectrum bench's upper-band quadrature by under 0.01
+degree at tt and ss and by 0.05 degree at ff, and the powerdown bench at
+ff and 85 C rose by 2.6 nA in the upper band and 3.2 nA in the lower, the
+new switches' leakage.
 
 The change has a cost at turn-on. When run rises, the tail emitters are
 pulled down while the tail bases are still near VCC, so for about 1 ns the
@@ -1404,8 +1404,8 @@ netlist holds 619 capacitors, 441 of them on 62 nets that touch no device
 schematic has 22 resistors. On the slower machine the spectrum bench at tt
 took 209 CPU-seconds with it against 151 from the schematic, and div1_range
 at ss overran its 4-minute limit. On the machine of the run at d40883d
-(6.8), with the mixer of commit 063425d, the spectrum bench took 64 CPU-
-seconds against 46, and div1_range at ss 94 seconds (571.6 mVpp), which
+(6.8), with the mixer of commit 063425d, the spectrum bench took 64
+CPU-seconds against 46, and div1_range at ss 94 seconds (571.6 mVpp), which
 would fit. But the whole-macro run at tt in the upper band stopped at 13.6
 ns with a time step too small in one of the extracted HBTs, while the same
 run from the schematic finished (with DIV3's change of 3.8 as well, the
